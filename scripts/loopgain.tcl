@@ -1,0 +1,104 @@
+#!/usr/bin/env tclsh
+# Phase margin of every loop gain that a stability bench wrote with wrdata.
+# A file loop_<figure>__<label>.txt must cross 0 dB and prints "<figure> = <margin>";
+# a file loopinfo__<label>.txt is a loop that may stay below 0 dB and prints its peak only.
+
+namespace eval loopgain {}
+
+# READ
+proc loopgain::read_response {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set points {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} { continue }
+        if {[string is alpha -strict [string index [lindex $words 0] 0]]} { continue }
+        if {[llength $words] != 3} { error "$path: expected frequency, real, imaginary: $line" }
+        foreach word $words {
+            if {![string is double -strict $word]} { error "$path: not a number: $line" }
+        }
+        lappend points $words
+    }
+    if {[llength $points] < 3} { error "$path: fewer than three points" }
+    return $points
+}
+
+# MARGIN
+# Returns {peak_db crossings margin_deg crossing_hz}. T is the return ratio of a
+# negative-feedback loop, so its phase starts near 0 at low frequency.
+proc loopgain::margin {points} {
+    set pi [expr {acos(-1)}]
+    set previous_phase {}
+    set previous {}
+    set peak -1e9
+    set crossings 0
+    set margin {}
+    set crossing_hz {}
+    foreach point $points {
+        lassign $point frequency re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude <= 0} { error "zero loop gain at $frequency Hz" }
+        set db [expr {20 * log10($magnitude)}]
+        set phase [expr {atan2($im, $re) * 180 / $pi}]
+        if {$previous_phase eq {}} {
+            if {abs($phase) > 90} { error "loop gain returns in phase at [format %g $frequency] Hz: positive feedback" }
+        } else {
+            while {$phase - $previous_phase > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $previous_phase < -180} { set phase [expr {$phase + 360}] }
+        }
+        set peak [expr {max($peak, $db)}]
+        if {$previous ne {}} {
+            lassign $previous f0 db0 phase0
+            if {$db0 >= 0 && $db < 0} {
+                set share [expr {$db0 / ($db0 - $db)}]
+                set at [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
+                set phase_at [expr {$phase0 + $share * ($phase - $phase0)}]
+                set this [expr {180 - abs($phase_at)}]
+                incr crossings
+                if {$margin eq {} || $this < $margin} {
+                    set margin $this
+                    set crossing_hz $at
+                }
+            }
+        }
+        set previous [list $frequency $db $phase]
+        set previous_phase $phase
+    }
+    return [list $peak $crossings $margin $crossing_hz]
+}
+
+# MAIN
+proc loopgain::main {folder} {
+    set files [lsort [glob -nocomplain -directory $folder loop_*__*.txt loopinfo__*.txt]]
+    if {![llength $files]} { error "no loop gain files in $folder" }
+    foreach path $files {
+        set name [file rootname [file tail $path]]
+        lassign [margin [read_response $path]] peak crossings margin at
+        if {[regexp {^loop_(.+)__(.+)$} $name -> figure label]} {
+            if {$crossings == 0} { error "$label: loop gain never crosses 0 dB (peak [format %.1f $peak] dB)" }
+            puts [format "%s = %.2f" $figure $margin]
+            puts [format "%s_crossing_mhz = %.3f" $label [expr {$at / 1e6}]]
+        } elseif {[regexp {^loopinfo__(.+)$} $name -> label]} {
+            puts [format "%s_peak_db = %.2f" $label $peak]
+            if {$crossings} { puts [format "%s_pm_deg = %.2f" $label $margin] }
+        }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv]} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        set folder [pwd]
+    }
+    if {[catch {loopgain::main $folder} message]} {
+        puts stderr "loopgain: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,111 @@
+#!/usr/bin/env tclsh
+# Centre frequency and Q of the biquad's ring-down after an input step.
+# The file holds time and the differential output; the fit reads the window
+# given on the command line, which starts at the input step.
+# Q comes from a straight-line fit of the log of the peak amplitudes against
+# time: the envelope decays as exp(-alpha t) with alpha = w0 / (2 Q).
+
+namespace eval ringdown {}
+
+# READ
+proc ringdown::read_wave {path {from -1e99} {to 1e99}} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set samples {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} { continue }
+        if {[string is alpha -strict [string index [lindex $words 0] 0]]} { continue }
+        if {[llength $words] != 2} { error "$path: expected time and value: $line" }
+        foreach word $words {
+            if {![string is double -strict $word]} { error "$path: not a number: $line" }
+        }
+        lassign $words time
+        if {$time >= $from && $time <= $to} { lappend samples $words }
+    }
+    if {[llength $samples] < 50} { error "$path: fewer than 50 samples" }
+    return $samples
+}
+
+# PEAKS
+# Extremes of the ringing about its final value, refined by a parabola
+# through the three samples around each.
+proc ringdown::extremes {samples} {
+    set count [llength $samples]
+    set tail [lrange $samples [expr {$count * 9 / 10}] end]
+    set final 0.0
+    foreach sample $tail { set final [expr {$final + [lindex $sample 1]}] }
+    set final [expr {$final / [llength $tail]}]
+
+    set found {}
+    for {set i 1} {$i < $count - 1} {incr i} {
+        lassign [lindex $samples [expr {$i - 1}]] t0 v0
+        lassign [lindex $samples $i] t1 v1
+        lassign [lindex $samples [expr {$i + 1}]] t2 v2
+        set a0 [expr {abs($v0 - $final)}]
+        set a1 [expr {abs($v1 - $final)}]
+        set a2 [expr {abs($v2 - $final)}]
+        if {$a1 > $a0 && $a1 >= $a2 && ($v1 - $final) * ($v0 - $final) > 0} {
+            set curve [expr {$a0 - 2 * $a1 + $a2}]
+            set shift [expr {$curve != 0 ? 0.5 * ($a0 - $a2) / $curve : 0}]
+            set step [expr {($t2 - $t0) / 2}]
+            set peak [expr {$a1 - 0.25 * ($a0 - $a2) * $shift}]
+            lappend found [list [expr {$t1 + $shift * $step}] $peak]
+        }
+    }
+    return $found
+}
+
+# FIT
+proc ringdown::fit {samples} {
+    set peaks [extremes $samples]
+    if {[llength $peaks] < 4} { error "fewer than four peaks: no ringing" }
+    set first [lindex $peaks 0 1]
+    set used {}
+    foreach peak $peaks {
+        if {[lindex $peak 1] < 0.02 * $first} { break }
+        lappend used $peak
+    }
+    set n [llength $used]
+    if {$n < 4} { error "the ringing dies within [expr {$n - 1}] half periods" }
+
+    set st 0.0; set sy 0.0; set stt 0.0; set sty 0.0
+    foreach peak $used {
+        lassign $peak t a
+        set y [expr {log($a)}]
+        set st [expr {$st + $t}]
+        set sy [expr {$sy + $y}]
+        set stt [expr {$stt + $t * $t}]
+        set sty [expr {$sty + $t * $y}]
+    }
+    set alpha [expr {-($n * $sty - $st * $sy) / ($n * $stt - $st * $st)}]
+    if {$alpha <= 0} { error "the ringing does not decay" }
+    set half [expr {([lindex $used end 0] - [lindex $used 0 0]) / ($n - 1)}]
+    set pi [expr {acos(-1)}]
+    set damped [expr {$pi / $half}]
+    set w0 [expr {sqrt($damped * $damped + $alpha * $alpha)}]
+    return [list [expr {$w0 / (2 * $pi)}] [expr {$w0 / (2 * $alpha)}] $n]
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: ringdown.tcl FILE FROM TO"
+        exit 1
+    }
+    lassign $argv path from to
+    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
+        set path [file join $env(SIGNOFF_DIR) $path]
+    }
+    if {[catch {
+        lassign [ringdown::fit [ringdown::read_wave $path $from $to]] f0 q peaks
+        puts [format "ring_f0_mhz = %.4f" [expr {$f0 / 1e6}]]
+        puts [format "ring_q = %.3f" $q]
+        puts "ring_peaks = $peaks"
+    } message]} {
+        puts stderr "ringdown: $message"
+        exit 1
+    }
+}

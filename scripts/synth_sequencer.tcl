@@ -1,0 +1,40 @@
+# Yosys script, run as: TMPDIR=/tmp yosys -c scripts/synth_sequencer.tcl
+yosys -import
+
+set pdk_root $::env(PDK_ROOT)
+set build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
+set liberty $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set output $build/sequencer/sequencer_gates.v
+file mkdir [file dirname $output]
+
+# READ
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS --top sequencer rtl/sequencer.sv
+
+# SYNTHESIS
+synth -top sequencer -flatten -nofsm
+# The power-gating cells and probes are not for ordinary logic.
+set dont_use {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*}
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+setundef -zero
+splitnets -ports
+opt_clean -purge
+check -assert
+tee -o $build/sequencer/sequencer_stat.txt stat -liberty $liberty
+
+# CLOCK STRUCTURE
+# CLK may reach the flip-flops only through the one and2 with ENABLE, and ENABLE is the only
+# reset, because the sleep current budget has room for neither a clock gate latch nor a synchroniser.
+select -assert-none t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__sdl* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__sdf*
+select -assert-count 1 w:CLK {%co1:+[A,B]} c:* %i
+select -assert-count 1 w:CLK {%co1:+[A,B]} t:sky130_fd_sc_hd__and2_* %i
+select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[CLK]} w:* %i
+select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[CLK]} w:* %i {%ci1:+[X]} t:sky130_fd_sc_hd__and2_* %i
+select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[RESET_B,SET_B]} w:* %i
+select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[RESET_B,SET_B]} w:ENABLE %i
+select -assert-none t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__dfrtp_* t:sky130_fd_sc_hd__dfstp_* %u %d
+
+# WRITE
+write_verilog -noattr -noexpr -nohex -nodec $output
