@@ -50,10 +50,11 @@ proc read_kit_pins {path} {
 
 proc read_kit_outputs {path} {
     set outputs [dict create]
-    set text [read_text $path]
-    foreach {whole cell body} [regexp -all -inline {module\s+(\S+)\s*\((.*?)endmodule} $text] {
-        dict set outputs $cell {}
-        foreach {match name} [regexp -all -inline {\moutput\s+(\w+)\s*;} $body] {
+    set cell {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*module\s+(\w+)} $line -> cell]} {
+            dict set outputs $cell {}
+        } elseif {$cell ne {} && [regexp {^\s*output\s+(\w+)\s*;} $line -> name]} {
             dict lappend outputs $cell $name
         }
     }

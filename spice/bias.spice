@@ -2,7 +2,7 @@
 
 * Bias resistor length in um (res_high_po w=0.35). It sets the core current and G = 1/R of the
 * core device, so f0 is centred here.
-.param rbias_l = 25
+.param rbias_l = 12.3
 
 * CONTROL INVERTERS
 XMien1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

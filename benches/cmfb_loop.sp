@@ -1,0 +1,107 @@
+cmfb_loop: common-mode loops of the biquad nodes at code 0, by double injection
+
+.include spice/ota.spice
+.include spice/ota_q.spice
+.include build/loops/ota_open_cm.spice
+.include build/loops/ota_q_open_cm.spice
+.include build/loops/biquad_open_cm.spice
+
+* SUPPLY AND CONTROLS
+VDD vdd 0 {vdd}
+Een en_s 0 vdd 0 1
+Erange range_s 0 vdd 0 1
+Ren en_s en 1k
+Rhold 0 hold 1k
+Rrange range_s range 1k
+Rcode4 0 code4 1k
+Rcode3 0 code3 1k
+Rcode2 0 code2 1k
+Rcode1 0 code1 1k
+Rcode0 0 code0 1k
+
+* DUT
+Xbias vdd 0 en range hold ib1 ib2 ib3 ib4 vcm bias
+Xdut vdd 0 inp inn outp outn code4 code3 code2 code1 code0 range ib1 ib2 ib3 ib4 vcm hold en
++ g1_cm_ctrl g1_cm_ctrl_ret gq_cm_ctrl gq_cm_ctrl_ret g2_cm_ctrl g2_cm_ctrl_ret g3_cm_ctrl g3_cm_ctrl_ret
++ biquad_open_cm
+Rinp vcm inp 50
+Rinn vcm inn 50
+
+* NEXT STAGE
+Xnext vdd 0 outp outn nextp nextn ibnext vcm range hold en ota_q
+Inext ibnext 0 dc 10u
+Cnextp nextp 0 2p
+Cnextn nextn 0 2p
+Crp outp 0 30f
+Crn outn 0 30f
+
+* BREAKS
+* Each CMFB output (the _ret net) reaches the core gate it drives through a
+* probe source and an inductor. The loop under test has a short inductor and
+* no hold capacitor; every other break is held at its operating point by a
+* large inductor and capacitor.
+Vb_g1 m_g1 g1_cm_ctrl_ret dc 0 ac 0
+Vb_gq m_gq gq_cm_ctrl_ret dc 0 ac 0
+Vb_g2 m_g2 g2_cm_ctrl_ret dc 0 ac 0
+Vb_g3 m_g3 g3_cm_ctrl_ret dc 0 ac 0
+Ib_g1 0 m_g1 dc 0 ac 0
+Ib_gq 0 m_gq dc 0 ac 0
+Ib_g2 0 m_g2 dc 0 ac 0
+Ib_g3 0 m_g3 dc 0 ac 0
+Lb_g1 m_g1 g1_cm_ctrl 1e9
+Lb_gq m_gq gq_cm_ctrl 1e9
+Lb_g2 m_g2 g2_cm_ctrl 1e9
+Lb_g3 m_g3 g3_cm_ctrl 1e9
+Cb_g1 g1_cm_ctrl 0 1
+Cb_gq gq_cm_ctrl 0 1
+Cb_g2 g2_cm_ctrl 0 1
+Cb_g3 g3_cm_ctrl 0 1
+
+.control
+set num_threads=1
+set wr_singlescale
+
+foreach range high low
+  if $range eq high
+    alter erange gain = 1
+    alter inext dc = 10u
+  else
+    alter erange gain = 0
+    alter inext dc = 2.5u
+  end
+  foreach loop g1 gq g3 g2
+    alter lb_$loop = 1e-15
+    alter cb_$loop = 1e-21
+
+    * voltage injection, then current injection
+    alter vb_$loop acmag = 1
+    ac dec 20 1e4 1e10
+    set voltage = $curplot
+    alter vb_$loop acmag = 0
+    alter ib_$loop acmag = 1
+    ac dec 20 1e4 1e10
+    alter ib_$loop acmag = 0
+    let tv = -{$voltage}.v({$loop}_cm_ctrl_ret) / {$voltage}.v(m_{$loop})
+    let iy = i(vb_{$loop})
+    let ti = iy / (1 - iy)
+    let t_{$loop} = (tv * ti - 1) / (tv + ti + 2)
+    set file = "loopinfo__{$range}_{$loop}_alone.txt"
+    wrdata $file t_{$loop}
+    set plot_{$loop} = $curplot
+
+    alter lb_$loop = 1e9
+    alter cb_$loop = 1
+  end
+
+  * Three OTAs drive V1, so its node loop is the sum of their return ratios,
+  * each taken with the others held. V2 has G2 alone.
+  let t_node = {$plot_g1}.t_g1 + {$plot_gq}.t_gq + {$plot_g3}.t_g3
+  set file = "loop_pm_{$range}_deg__v1_node.txt"
+  wrdata $file t_node
+  let t_v2 = {$plot_g2}.t_g2
+  set file = "loop_pm_{$range}_deg__v2_node.txt"
+  wrdata $file t_v2
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,13 @@
+system_high: whole tile in the high range, from supply ramp to sleep and back
+
+* TIMELINE
+* wake at code 0, step and ring-down, CODE 0 to 31 to 0, sleep, wake at code 31,
+* then RANGE to low
+.param range0=1 ib_next=10u step=50m
+.param t_ramp=200n t_en1=410n t_step=900n t_code_up=1250n t_code_down=1410n
+.param t_off=1610n t_code_wake=1850n t_en2=1890n t_toggle=2450n
+.tran 0.1n 2600n 0 0.2n
+
+.include benches/system_fixture.inc
+.include benches/system_measure.inc
+.end

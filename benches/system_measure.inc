@@ -1,0 +1,96 @@
+* Figures of the whole-tile runs. Every window is placed from events found in
+* the waveforms, so both ranges share these lines.
+.control
+set num_threads=1
+run
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let cm1 = (v(outp) + v(outn)) / 2
+let cm2 = (v(xtile.xbiquad.v2p) + v(xtile.xbiquad.v2n)) / 2
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+let supply = -i(vdd)
+
+* EVENTS
+meas tran enable_1 when v(enable)=$&half rise=1
+meas tran ready_1 when v(ready)=$&half rise=1
+meas tran step_at when vin=5m rise=1
+meas tran code_up when v(code0)=$&half rise=1
+meas tran enable_off when v(enable)=$&half fall=1
+meas tran code_wake when v(code0)=$&half rise=2
+meas tran enable_2 when v(enable)=$&half rise=2
+meas tran ready_2 when v(ready)=$&half rise=2
+meas tran toggle when v(range)=$&half cross=1 from=$&enable_2
+
+* SLEEP AFTER THE RAMP AND AFTER A BURST
+let from = enable_1 - 100n
+let to = enable_1 - 5n
+meas tran sleep_ramp avg supply from=$&from to=$&to
+let from = enable_off + 90n
+let to = code_wake - 5n
+meas tran sleep_burst avg supply from=$&from to=$&to
+
+* WAKE AT CODE 0 AFTER THE RAMP, AT CODE 31 AFTER A SHORT SLEEP
+let from = step_at - 40n
+let to = step_at - 5n
+meas tran cm1_settled_1 avg cm1 from=$&from to=$&to
+meas tran cm2_settled_1 avg cm2 from=$&from to=$&to
+let from = toggle - 40n
+let to = toggle - 5n
+meas tran cm1_settled_2 avg cm1 from=$&from to=$&to
+meas tran cm2_settled_2 avg cm2 from=$&from to=$&to
+meas tran cm1_ready_1 find cm1 at=$&ready_1
+meas tran cm2_ready_1 find cm2 at=$&ready_1
+meas tran cm1_ready_2 find cm1 at=$&ready_2
+meas tran cm2_ready_2 find cm2 at=$&ready_2
+
+* RUNNING
+let from = step_at - 140n
+let to = step_at - 40n
+meas tran running avg supply from=$&from to=$&to
+
+* CODE STEP 0 TO 31 TO 0
+let to = enable_off - 5n
+meas tran cm1_code_max max cm1 from=$&code_up to=$&to
+meas tran cm1_code_min min cm1 from=$&code_up to=$&to
+meas tran cm2_code_max max cm2 from=$&code_up to=$&to
+meas tran cm2_code_min min cm2 from=$&code_up to=$&to
+
+* RANGE TOGGLE
+meas tran ready_drop when v(ready)=$&half fall=1 from=$&toggle
+meas tran hold_rise when v(xtile.hold)=$&half rise=1 from=$&toggle
+meas tran range_q_change when v(xtile.range_q)=$&half cross=1 from=$&toggle
+
+* FIGURES
+let sleep_ramp_ua = sleep_ramp * 1e6
+let sleep_burst_ua = sleep_burst * 1e6
+let wake_1 = (ready_1 - enable_1) * 1e9
+let wake_2 = (ready_2 - enable_2) * 1e9
+let error_11 = abs(cm1_ready_1 - cm1_settled_1) * 1e3
+let error_21 = abs(cm2_ready_1 - cm2_settled_1) * 1e3
+let error_12 = abs(cm1_ready_2 - cm1_settled_2) * 1e3
+let error_22 = abs(cm2_ready_2 - cm2_settled_2) * 1e3
+let running_ma = running * 1e3
+let up = cm1_code_max - cm1_settled_1
+let down = cm1_settled_1 - cm1_code_min
+let excursion_1 = (up + down + abs(up - down)) / 2 * 1e3
+let up = cm2_code_max - cm2_settled_1
+let down = cm2_settled_1 - cm2_code_min
+let excursion_2 = (up + down + abs(up - down)) / 2 * 1e3
+let ready_first = range_q_change > ready_drop
+let hold_first = range_q_change > hold_rise
+echo "sleep_ua = $&sleep_ramp_ua"
+echo "sleep_ua = $&sleep_burst_ua"
+echo "wake_ns = $&wake_1"
+echo "wake_ns = $&wake_2"
+echo "cm_error_mv = $&error_11"
+echo "cm_error_mv = $&error_21"
+echo "cm_error_mv = $&error_12"
+echo "cm_error_mv = $&error_22"
+echo "supply_ma = $&running_ma"
+echo "cm_v1_v = $&cm1_settled_1"
+echo "code_step_cm_mv = $&excursion_1"
+echo "code_step_cm_mv = $&excursion_2"
+echo "range_toggle_ready_first = $&ready_first"
+echo "range_toggle_hold_first = $&hold_first"
+wrdata ring.txt vout
+.endc
