@@ -42,7 +42,7 @@ $(BUILD)/loops/biquad_open_cm.spice: spice/biquad.spice scripts/open_loop.tcl
 # TESTS
 TCL_TESTS := $(wildcard tests/*.test)
 
-test: sequencer-tb
+test: sequencer-tb sequencer-tb-gates
 	tclsh tests/run_all.tcl $(TCL_TESTS)
 
 # SIGN-OFF

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/gates_to_spice.tcl ?-kit DIR? GATES.v OUT.spice
 
 package require Tcl 8.6
 
@@ -426,7 +425,6 @@ proc main {arguments} {
     }
 
     # TIE-OFFS AND CHECKS
-    set tie 0
     foreach port $ports {
         set net [find $port]
         if {[dict get $directions $port] eq "output" && [dict exists $constants $net]} {
@@ -435,12 +433,13 @@ proc main {arguments} {
             }
             set node [spice_name $port]
             set pins [dict get $kit_pins sky130_fd_sc_hd__conb_1]
-            set hi [expr {[dict get $constants $net] ? $node : "nc_tie${tie}_HI"}]
-            set lo [expr {[dict get $constants $net] ? "nc_tie${tie}_LO" : $node}]
-            set nodes [string map [list VPB VPWR VNB VGND HI $hi LO $lo] $pins]
-            lappend lines "Xtie$tie $nodes sky130_fd_sc_hd__conb_1"
+            set hi [expr {[dict get $constants $net] ? $node : "nc_tie_${node}_HI"}]
+            set lo [expr {[dict get $constants $net] ? "nc_tie_${node}_LO" : $node}]
+            set nodes [lmap pin $pins {
+                dict get [dict create VPWR VPWR VPB VPWR VGND VGND VNB VGND HI $hi LO $lo] $pin
+            }]
+            lappend lines "Xtie_$node $nodes sky130_fd_sc_hd__conb_1"
             dict set drivers $net tie
-            incr tie
         }
     }
     foreach net [lsort [dict keys $loads]] {
@@ -451,6 +450,20 @@ proc main {arguments} {
     foreach port $ports {
         if {[dict get $directions $port] eq "output" && ![dict exists $drivers [find $port]]} {
             fail "output $port has no driver"
+        }
+    }
+
+    set instance_names [dict create]
+    foreach line $lines {
+        set first [lindex [split $line] 0]
+        if {[dict exists $instance_names $first]} {
+            fail "two instances are both named $first"
+        }
+        dict set instance_names $first 1
+        foreach node [lrange [split $line] 1 end-1] {
+            if {[string match nc_* $node] && [dict exists $used_names $node]} {
+                fail "net $node clashes with a no-connect name"
+            }
         }
     }
 

@@ -1,4 +1,3 @@
-# Yosys script, run as: TMPDIR=/tmp yosys -c scripts/synth_sequencer.tcl
 yosys -import
 
 set pdk_root $::env(PDK_ROOT)
