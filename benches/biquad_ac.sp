@@ -49,13 +49,15 @@ Crn outn 0 30f
 set num_threads=1
 set wr_singlescale
 
-foreach range high low
-  if $range eq high
+foreach high 1 0
+  if $high = 1
+    set range = high
     alter erange gain = 1
     alter inext dc = 10u
     set start = 2e6
     set stop = 100e6
   else
+    set range = low
     alter erange gain = 0
     alter inext dc = 2.5u
     set start = 0.5e6

@@ -61,11 +61,13 @@ Cb_g3 g3_cm_ctrl 0 1
 set num_threads=1
 set wr_singlescale
 
-foreach range high low
-  if $range eq high
+foreach high 1 0
+  if $high = 1
+    set range = high
     alter erange gain = 1
     alter inext dc = 10u
   else
+    set range = low
     alter erange gain = 0
     alter inext dc = 2.5u
   end

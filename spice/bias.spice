@@ -2,24 +2,33 @@
 
 * Bias resistor length in um (res_high_po w=0.35). It sets the core current and G = 1/R of the
 * core device, so f0 is centred here.
-.param rbias_l = 12.3
+.param rbias_l = 12.1
+
+* Logic and switches with VDD across them in sleep use L=0.5, because minimum-length
+* devices leak tens of nA/um at fast_hot.
 
 * CONTROL INVERTERS
-XMien1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMien1p en_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMien2n en_on en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMien2p en_on en_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMirange1n range_b RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMirange1p range_b RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMirange2n range_on range_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMirange2p range_on range_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMien1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMien1p en_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMien2n en_on en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMien2p en_on en_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMirange1n range_b RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMirange1p range_b RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMirange2n range_on range_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMirange2p range_on range_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * precharge enable, HOLD and EN
-XMnand1 pre_b HOLD pre_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnand2 pre_mid en_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnand3 pre_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnand4 pre_b en_on VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMipre_n pre_on pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMipre_p pre_on pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnand1 pre_b HOLD pre_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnand2 pre_mid en_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnand3 pre_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMnand4 pre_b en_on VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The bottom switch gets its own NOR so that it opens before the slow top switch, which
+* keeps VCM from being pulled down as HOLD falls.
+XMihold_n hold_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMihold_p hold_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnor1 pre_on hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnor2 pre_on en_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnor3 nor_mid en_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnor4 pre_on hold_b nor_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CORE
 * K = 4 beta multiplier. Both PMOS are lvt like the OTA input pair, so gm(M1) = 1/R tracks there.
@@ -33,7 +42,10 @@ XM2_4 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 
 XM2_5 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2_6 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2_7 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRbias VDD rsrc VSS sky130_fd_pr__res_high_po w=0.35 l={rbias_l}
+* In sleep the clamped ngate gives the lvt M2 its full VDD across, so a standard PMOS
+* must block the resistor branch.
+XMr_on rtop en_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRbias rtop rsrc VSS sky130_fd_pr__res_high_po w=0.35 l={rbias_l}
 * NMOS units are 2.5 uA each, with a series switch so that every copy sees the same drop
 XM3_0 pgate ngate m3_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3s_0 m3_s0 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,16 +65,16 @@ XM4_3 ngate ngate m4_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 XM4s_3 m4_s3 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN CLAMPS
-XMpg_off pgate en_on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMng_off ngate en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg_off pgate en_on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMng_off ngate en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP
 * kick sits high through sleep, so the core is pulled on as soon as EN rises. The long PMOS keeps
 * the detector's running current near 0.3 uA.
 XMdet_p kick ngate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdet_n kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMkick pgate kick kick_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkick_en kick_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkick pgate kick kick_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkick_en kick_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUTS
 * unit 0 is always on, units 1 to 3 add 7.5 uA in the high range
@@ -101,17 +113,17 @@ XMo4s_3 o4_s3 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 
 * VCM DIVIDER
 * three equal sections keep the 2:1 ratio exact, 100 kohm Thevenin
-XMvcm_on vcm_top en_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvcm_on vcm_top en_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRvcm1 vcm_top vcm_mid VSS sky130_fd_pr__res_high_po w=0.35 l=153.1
 XRvcm2 vcm_mid VCM VSS sky130_fd_pr__res_high_po w=0.35 l=153.1
 XRvcm3 VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=153.1
 
 * PRECHARGE DIVIDER
 * about 1 mA and 400 ohm Thevenin, only while HOLD and EN are high
-XMpre_top pre_top pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XMpre_top pre_top pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XRpre1 pre_top pre_mid1 VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
 XRpre2 pre_mid1 VCM VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
 XRpre3 VCM pre_bot VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
-XMpre_bot pre_bot pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMpre_bot pre_bot pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 .ends bias

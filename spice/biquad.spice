@@ -15,10 +15,10 @@ Xc2 VDD VSS v2p v2n VCM CODE4 CODE3 CODE2 CODE1 CODE0 cap_array
 * FIXED CAPACITANCE
 * V1 carries three OTA outputs and two OTA inputs against one of each on V2,
 * so V2 takes more fixed MIM to hold both nodes equal at code 0.
-Xf1p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xf1n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xf2p v2p VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-Xf2n v2n VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+Xf1p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+Xf1n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+Xf2p v2p VSS sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8
+Xf2n v2n VSS sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8
 
 * WIRE LOADS
 * about 200 um of metal 2 between four OTAs and two arrays

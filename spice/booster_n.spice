@@ -2,7 +2,7 @@
 * OUTP falls when INP rises, so each output closes the loop around its own cascode
 
 * BIAS
-XMB BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBU BIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
@@ -36,4 +36,9 @@ XMNP ncb ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * LOADS
 XM7 OUTP BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM8 OUTN BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* COMPENSATION
+* Sets the loop crossover well below the main folding-node pole.
+XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends booster_n

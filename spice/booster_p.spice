@@ -2,7 +2,7 @@
 * OUTP falls when INP rises, so each output closes the loop around its own cascode
 
 * BIAS
-XMB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBD BIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT PAIR
@@ -34,6 +34,13 @@ XMPD pcb pcb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 XMPU pcb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOADS
-XM7 OUTP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM8 OUTN BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM7A OUTP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7B OUTP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8A OUTN BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8B OUTN BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMPENSATION
+* Sets the loop crossover well below the main folding-node pole.
+XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends booster_p

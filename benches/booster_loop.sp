@@ -1,0 +1,139 @@
+booster_loop: loop gain of each booster, differential and common mode, both ranges
+.include build/loops/ota_open_bn.spice
+.include build/loops/ota_open_bp.spice
+.include build/loops/ota_q_open_bn.spice
+.include build/loops/ota_q_open_bp.spice
+
+* FIXTURE
+* One opened copy per OTA type and booster. Each break carries a series source (voltage run)
+* and a shunt source (current run); the control block sets which of them is live.
+.param vcm={vdd/3}
+Vcm vcm 0 {vcm}
+Ven en 0 {vdd}
+Vhold hold 0 0
+Vrange range 0 {vdd}
+Vdd vdd 0 {vdd}
+
+.subckt dut_frame VDD VCM INP INN OUTP OUTN
+Rp VCM INP 100
+Rn VCM INN 100
+Cp OUTP 0 2p
+Cn OUTN 0 2p
+.ends dut_frame
+
+* ota, booster_n
+Iib_ota_bn ib_ota_bn 0 10u
+Xota_bn vdd 0 inp_ota_bn inn_ota_bn outp_ota_bn outn_ota_bn ib_ota_bn vcm range hold en a_ota_bn ar_ota_bn b_ota_bn br_ota_bn ota_open_bn
+Xfota_bn vdd vcm inp_ota_bn inn_ota_bn outp_ota_bn outn_ota_bn dut_frame
+Va_ota_bn a_ota_bn ar_ota_bn dc 0 ac 0
+Vb_ota_bn b_ota_bn br_ota_bn dc 0 ac 0
+Ia_ota_bn 0 a_ota_bn dc 0 ac 0
+Ib_ota_bn 0 b_ota_bn dc 0 ac 0
+
+* ota, booster_p
+Iib_ota_bp ib_ota_bp 0 10u
+Xota_bp vdd 0 inp_ota_bp inn_ota_bp outp_ota_bp outn_ota_bp ib_ota_bp vcm range hold en a_ota_bp ar_ota_bp b_ota_bp br_ota_bp ota_open_bp
+Xfota_bp vdd vcm inp_ota_bp inn_ota_bp outp_ota_bp outn_ota_bp dut_frame
+Va_ota_bp a_ota_bp ar_ota_bp dc 0 ac 0
+Vb_ota_bp b_ota_bp br_ota_bp dc 0 ac 0
+Ia_ota_bp 0 a_ota_bp dc 0 ac 0
+Ib_ota_bp 0 b_ota_bp dc 0 ac 0
+
+* ota_q, booster_n
+Iib_ota_q_bn ib_ota_q_bn 0 10u
+Xota_q_bn vdd 0 inp_ota_q_bn inn_ota_q_bn outp_ota_q_bn outn_ota_q_bn ib_ota_q_bn vcm range hold en a_ota_q_bn ar_ota_q_bn b_ota_q_bn br_ota_q_bn ota_q_open_bn
+Xfota_q_bn vdd vcm inp_ota_q_bn inn_ota_q_bn outp_ota_q_bn outn_ota_q_bn dut_frame
+Va_ota_q_bn a_ota_q_bn ar_ota_q_bn dc 0 ac 0
+Vb_ota_q_bn b_ota_q_bn br_ota_q_bn dc 0 ac 0
+Ia_ota_q_bn 0 a_ota_q_bn dc 0 ac 0
+Ib_ota_q_bn 0 b_ota_q_bn dc 0 ac 0
+
+* ota_q, booster_p
+Iib_ota_q_bp ib_ota_q_bp 0 10u
+Xota_q_bp vdd 0 inp_ota_q_bp inn_ota_q_bp outp_ota_q_bp outn_ota_q_bp ib_ota_q_bp vcm range hold en a_ota_q_bp ar_ota_q_bp b_ota_q_bp br_ota_q_bp ota_q_open_bp
+Xfota_q_bp vdd vcm inp_ota_q_bp inn_ota_q_bp outp_ota_q_bp outn_ota_q_bp dut_frame
+Va_ota_q_bp a_ota_q_bp ar_ota_q_bp dc 0 ac 0
+Vb_ota_q_bp b_ota_q_bp br_ota_q_bp dc 0 ac 0
+Ia_ota_q_bp 0 a_ota_q_bp dc 0 ac 0
+Ib_ota_q_bp 0 b_ota_q_bp dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set loops = ( ota_bn ota_bp ota_q_bn ota_q_bp )
+
+* RUNS
+* per range: series and shunt injection, antisymmetric then symmetric (plots ac1 to ac8)
+foreach r 1 2
+  if $r = 2
+    alter Vrange dc = 0
+    foreach k $loops
+      alter Iib_$k dc = 2.5u
+    end
+  end
+  foreach run 1 2 3 4
+    foreach k $loops
+      alter Va_$k acmag = 0
+      alter Vb_$k acmag = 0
+      alter Ia_$k acmag = 0
+      alter Ib_$k acmag = 0
+      alter Vb_$k acphase = 0
+      alter Ib_$k acphase = 0
+      if $run = 1
+        alter Va_$k acmag = 1
+        alter Vb_$k acmag = 1
+        alter Vb_$k acphase = 180
+      end
+      if $run = 2
+        alter Ia_$k acmag = 1
+        alter Ib_$k acmag = 1
+        alter Ib_$k acphase = 180
+      end
+      if $run = 3
+        alter Va_$k acmag = 1
+        alter Vb_$k acmag = 1
+      end
+      if $run = 4
+        alter Ia_$k acmag = 1
+        alter Ib_$k acmag = 1
+      end
+    end
+    ac dec 40 1e3 1e10
+  end
+end
+
+* LOOP GAIN
+* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), with the current of each series source
+* read as the driver's current into the load side of the break.
+foreach r 1 2
+  if $r = 1
+    set range = high
+    set pv_d = ac1
+    set pi_d = ac2
+    set pv_c = ac3
+    set pi_c = ac4
+  else
+    set range = low
+    set pv_d = ac5
+    set pi_d = ac6
+    set pv_c = ac7
+    set pi_c = ac8
+  end
+  foreach k $loops
+    setplot $pi_d
+    let tv = -({$pv_d}.ar_{$k} - {$pv_d}.br_{$k})/({$pv_d}.a_{$k} - {$pv_d}.b_{$k})
+    let idrive = i(Vb_$k) - i(Va_$k)
+    let ti = -idrive/(idrive + 2)
+    let T = (tv*ti - 1)/(tv + ti + 2)
+    wrdata loop_pm_{$range}_deg__{$k}_diff.txt T
+
+    setplot $pi_c
+    let tv = -({$pv_c}.ar_{$k} + {$pv_c}.br_{$k})/({$pv_c}.a_{$k} + {$pv_c}.b_{$k})
+    let idrive = -(i(Va_$k) + i(Vb_$k))
+    let ti = -idrive/(idrive + 2)
+    let T = (tv*ti - 1)/(tv + ti + 2)
+    wrdata loop_pm_{$range}_deg__{$k}_cm.txt T
+  end
+end
+.endc
+.end
