@@ -77,11 +77,11 @@ foreach high 1 0
 
     * voltage injection, then current injection
     alter vb_$loop acmag = 1
-    ac dec 20 1e4 1e10
+    ac dec 20 1 1e10
     set voltage = $curplot
     alter vb_$loop acmag = 0
     alter ib_$loop acmag = 1
-    ac dec 20 1e4 1e10
+    ac dec 20 1 1e10
     alter ib_$loop acmag = 0
     let tv = -{$voltage}.v({$loop}_cm_ctrl_ret) / {$voltage}.v(m_{$loop})
     let iy = i(vb_{$loop})

@@ -21,8 +21,8 @@ XMnand1 pre_b HOLD pre_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 XMnand2 pre_mid en_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnand3 pre_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMnand4 pre_b en_on VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* The bottom switch gets its own NOR so that it opens before the slow top switch, which
-* keeps VCM from being pulled down as HOLD falls.
+* Both precharge switches must open within about a nanosecond of each other as HOLD falls.
+* Any one-sided overlap moves the loaded VCM by tens of mV, so the bottom switch has its own NOR.
 XMihold_n hold_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMihold_p hold_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnor1 pre_on hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
