@@ -31,37 +31,53 @@ proc ringdown::read_wave {path {from -1e99} {to 1e99}} {
 }
 
 # PEAKS
-# Extremes of the ringing about its final value, refined by a parabola
-# through the three samples around each.
+# Alternating maxima and minima of the ringing, each refined by a parabola
+# through the three samples around it.
 proc ringdown::extremes {samples} {
-    set count [llength $samples]
-    set tail [lrange $samples [expr {$count * 9 / 10}] end]
-    set final 0.0
-    foreach sample $tail { set final [expr {$final + [lindex $sample 1]}] }
-    set final [expr {$final / [llength $tail]}]
-
     set found {}
+    set count [llength $samples]
     for {set i 1} {$i < $count - 1} {incr i} {
         lassign [lindex $samples [expr {$i - 1}]] t0 v0
         lassign [lindex $samples $i] t1 v1
         lassign [lindex $samples [expr {$i + 1}]] t2 v2
-        set a0 [expr {abs($v0 - $final)}]
-        set a1 [expr {abs($v1 - $final)}]
-        set a2 [expr {abs($v2 - $final)}]
-        if {$a1 > $a0 && $a1 >= $a2 && ($v1 - $final) * ($v0 - $final) > 0} {
-            set curve [expr {$a0 - 2 * $a1 + $a2}]
-            set shift [expr {$curve != 0 ? 0.5 * ($a0 - $a2) / $curve : 0}]
-            set step [expr {($t2 - $t0) / 2}]
-            set peak [expr {$a1 - 0.25 * ($a0 - $a2) * $shift}]
-            lappend found [list [expr {$t1 + $shift * $step}] $peak]
+        set sign 0
+        if {$v1 > $v0 && $v1 >= $v2} { set sign 1 }
+        if {$v1 < $v0 && $v1 <= $v2} { set sign -1 }
+        if {!$sign} { continue }
+        if {[llength $found] && [lindex $found end 2] == $sign} {
+            # a ripple on one flank: keep the larger of the two
+            if {$sign * $v1 <= $sign * [lindex $found end 1]} { continue }
+            set found [lrange $found 0 end-1]
         }
+        set curve [expr {$v0 - 2 * $v1 + $v2}]
+        set shift [expr {$curve != 0 ? 0.5 * ($v0 - $v2) / $curve : 0}]
+        set step [expr {($t2 - $t0) / 2}]
+        set peak [expr {$v1 - 0.25 * ($v0 - $v2) * $shift}]
+        lappend found [list [expr {$t1 + $shift * $step}] $peak $sign]
     }
     return $found
 }
 
+# Half-cycle amplitudes from neighbouring extremes, which cancels any offset
+# of the settled output. The list starts at the largest swing.
+proc ringdown::swings {samples} {
+    set peaks [extremes $samples]
+    set swings {}
+    for {set i 0} {$i < [llength $peaks] - 1} {incr i} {
+        lassign [lindex $peaks $i] ta va
+        lassign [lindex $peaks [expr {$i + 1}]] tb vb
+        lappend swings [list [expr {($ta + $tb) / 2}] [expr {abs($va - $vb) / 2}]]
+    }
+    set largest 0
+    for {set i 1} {$i < [llength $swings]} {incr i} {
+        if {[lindex $swings $i 1] > [lindex $swings $largest 1]} { set largest $i }
+    }
+    return [lrange $swings $largest end]
+}
+
 # FIT
 proc ringdown::fit {samples} {
-    set peaks [extremes $samples]
+    set peaks [swings $samples]
     if {[llength $peaks] < 4} { error "fewer than four peaks: no ringing" }
     set first [lindex $peaks 0 1]
     set used {}

@@ -34,6 +34,15 @@ test high_q {16 MHz, Q = 6.5} -body {
     check 16e6 6.5 800e-9 0.2e-9
 } -result {1 6.5}
 
+test small_bump_before_ring {a small glitch at the step does not enter the fit} -body {
+    set samples [list {0.0 0.0} {0.1e-9 0.0001} {0.2e-9 0.00005}]
+    foreach sample [ring 25e6 5 400e-9 0.2e-9] {
+        lappend samples [list [expr {[lindex $sample 0] + 0.3e-9}] [lindex $sample 1]]
+    }
+    lassign [ringdown::fit $samples] f q
+    format %.1f $q
+} -result 5.0
+
 test no_ringing_fails {a plain exponential settle is an error} -body {
     set samples {}
     for {set i 0} {$i < 500} {incr i} { lappend samples [list [expr {$i * 1e-9}] [expr {exp(-$i / 50.0)}]] }
