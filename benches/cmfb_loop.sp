@@ -37,9 +37,10 @@ Crn outn 0 30f
 
 * BREAKS
 * Each CMFB output (the _ret net) reaches the core gate it drives through a
-* probe source and an inductor. The loop under test has a short inductor and
-* no hold capacitor; every other break is held at its operating point by a
-* large inductor and capacitor.
+* probe source and an inductor, closed by default. While one loop is probed,
+* the other CMFB controls on the same node are held at their operating point
+* by a large inductor and capacitor; the other node's loop stays closed, since
+* a node left with no CM control turns stray CM gains into a false loop.
 Vb_g1 m_g1 g1_cm_ctrl_ret dc 0 ac 0
 Vb_gq m_gq gq_cm_ctrl_ret dc 0 ac 0
 Vb_g2 m_g2 g2_cm_ctrl_ret dc 0 ac 0
@@ -48,14 +49,14 @@ Ib_g1 0 m_g1 dc 0 ac 0
 Ib_gq 0 m_gq dc 0 ac 0
 Ib_g2 0 m_g2 dc 0 ac 0
 Ib_g3 0 m_g3 dc 0 ac 0
-Lb_g1 m_g1 g1_cm_ctrl 1e9
-Lb_gq m_gq gq_cm_ctrl 1e9
-Lb_g2 m_g2 g2_cm_ctrl 1e9
-Lb_g3 m_g3 g3_cm_ctrl 1e9
-Cb_g1 g1_cm_ctrl 0 1
-Cb_gq gq_cm_ctrl 0 1
-Cb_g2 g2_cm_ctrl 0 1
-Cb_g3 g3_cm_ctrl 0 1
+Lb_g1 m_g1 g1_cm_ctrl 1e-15
+Lb_gq m_gq gq_cm_ctrl 1e-15
+Lb_g2 m_g2 g2_cm_ctrl 1e-15
+Lb_g3 m_g3 g3_cm_ctrl 1e-15
+Cb_g1 g1_cm_ctrl 0 1e-21
+Cb_gq gq_cm_ctrl 0 1e-21
+Cb_g2 g2_cm_ctrl 0 1e-21
+Cb_g3 g3_cm_ctrl 0 1e-21
 
 .control
 set num_threads=1
@@ -71,9 +72,19 @@ foreach high 1 0
     alter erange gain = 0
     alter inext dc = 2.5u
   end
-  foreach loop g1 gq g3 g2
-    alter lb_$loop = 1e-15
-    alter cb_$loop = 1e-21
+  set loops = ( g1 gq g3 g2 )
+  foreach index 1 2 3 4
+    set loop = $loops[$index]
+
+    * the first three share V1: hold all three, then free the one under test
+    if $index < 4
+      foreach other g1 gq g3
+        alter lb_$other = 1e9
+        alter cb_$other = 1
+      end
+      alter lb_$loop = 1e-15
+      alter cb_$loop = 1e-21
+    end
 
     * voltage injection, then current injection
     alter vb_$loop acmag = 1
@@ -91,8 +102,10 @@ foreach high 1 0
     wrdata $file t_{$loop}
     set plot_{$loop} = $curplot
 
-    alter lb_$loop = 1e9
-    alter cb_$loop = 1
+    foreach other g1 gq g3
+      alter lb_$other = 1e-15
+      alter cb_$other = 1e-21
+    end
   end
 
   * Three OTAs drive V1, so its node loop is the sum of their return ratios,

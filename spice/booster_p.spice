@@ -20,11 +20,13 @@ XMC3 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 XMC4 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FOLDING SOURCES
+* Six units where the sum asks for five: the sources lose current at their low drain voltage, and
+* five left the sense pair starved (topp 0.12 V under REF at ss, -40 C).
 XMSB pb BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSD pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSU pb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3 foldp pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XM4 foldn pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XM3 foldp pb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XM4 foldn pb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * CASCODES
 XM5 OUTP pcb foldp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,7 +42,8 @@ XM8A OUTN BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XM8B OUTN BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPENSATION
-* Sets the loop crossover well below the main folding-node pole.
-XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Sets the loop crossover well below the main folding-node pole. The wider sources raised the
+* gain, and 5 um left the ota_q loop at 49.9 deg (tt), so 5.6 um.
+XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 .ends booster_p

@@ -79,6 +79,13 @@ XMBP boostp_bias IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 XMCB1 cmfb_biasp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCB2 cmfb_biasn IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* NEUTRALIZATION
+* Each input also drives the opposite folding node. This cancels the Cgd feedthrough, and the rest
+* leads by w*Cn/G. At 24.5 fF ota_ac reads 0.4 deg of lag at 25 MHz and none at 6.25 MHz (tt),
+* which keeps the biquad Q nearly flat over the codes in both ranges.
+XCNP INP foldp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCNN INN foldn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+
 * BOOSTERS AND CMFB
 Xbn VDD VSS foldp foldn ncas_gp ncas_gn nref boostn_bias EN ENB booster_n
 Xbp VDD VSS topp topn pcas_gp pcas_gn pref boostp_bias EN ENB booster_p
