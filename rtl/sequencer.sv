@@ -1,9 +1,9 @@
 // Wake-up sequencer of basetile, clocked through one gate at the CLK pin.
 module sequencer #(
-    parameter int HIGH_BIAS_CYCLES = 4,
+    parameter int HIGH_BIAS_CYCLES = 7,
     parameter int HIGH_SETTLE_CYCLES = 6,
-    parameter int LOW_BIAS_CYCLES = 10,
-    parameter int LOW_SETTLE_CYCLES = 30
+    parameter int LOW_BIAS_CYCLES = 24,
+    parameter int LOW_SETTLE_CYCLES = 20
 ) (
     input  logic CLK,
     input  logic ENABLE,

@@ -120,10 +120,21 @@ XRvcm3 VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=153.1
 
 * PRECHARGE DIVIDER
 * about 1 mA and 400 ohm Thevenin, only while HOLD and EN are high
-XMpre_top pre_top pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
+* The divider reaches VCM through one transmission gate, which opens at once
+* when HOLD falls. The divider's own supply switches turn through series
+* gate resistors some 30 ns later, so their order no longer shifts VCM.
+XRpre_gate_top pre_b pre_b_slow VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRpre_gate_bot pre_on pre_on_slow VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XMpre_top pre_top pre_b_slow VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XRpre1 pre_top pre_mid1 VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
-XRpre2 pre_mid1 VCM VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
-XRpre3 VCM pre_bot VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
-XMpre_bot pre_bot pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XRpre2 pre_mid1 pre_tap VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
+XRpre3 pre_tap pre_bot VSS sky130_fd_pr__res_high_po w=5.73 l=9.52
+XMpre_bot pre_bot pre_on_slow VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XMpre_tn pre_tap pre_on VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpre_tp pre_tap pre_b VCM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VCM DECOUPLING
+* holds VCM against the gate charge of the precharge switch and the CMFB replicas
+XCvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .ends bias

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it by hand (headroom, range, stability and start-up at the worst
+corner, the sequencer's orderings, the CPU time of the longest run). Each
+finding below is a case that failed on the plan, the change it caused, and the
+run that shows it closed. A second reading of the plan added S1 and S2.
+
+Status names the run that covers the finding and what it showed on the first
+transistor cut at tt; corners are open where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - F1
+     - Three CMFB loops share V1. Broken one at a time, the G1 and GQ loops
+       never reach 0 dB, so they show no margin, and G3 alone reads far more
+       margin than the node loop that really closes.
+     - serious
+     - ``cmfb_loop`` opens each CMFB output with the other controls held at
+       their operating point, and forms the V1 node loop as the sum of the
+       three return ratios. The V2 loop has G2 alone.
+     - ``cmfb_loop``: rows on the V1 and V2 node loops, each OTA's loop
+       printed alone (``*_alone_peak_db``). STATUS_F1
+   * - F2
+     - Overdrives follow 1/(mu R) under the constant-gm bias, so an NMOS stack
+       of 0.4 V at tt needs 0.6 V at fast_hot and leaves the cascode in
+       triode at ff, 1.62 V, 85 C with VCM at 0.54 V.
+     - serious
+     - NMOS sink plus cascode at most 0.3 V at tt.
+     - ``ota_ac`` at every corner (``ota_dc_gain`` rows). The crossing runs
+       are not done yet and are listed in ``signoff/pending``. STATUS_F2
+   * - F3
+     - A model that reads only the array capacitors predicts f0 25 % high at
+       code 0.
+     - serious
+     - The model takes port capacitances from ``ota_ac`` and array
+       capacitances from ``cap_array_ac``, never the biquad's own f0.
+     - ``model``, not built yet (``signoff/pending``).
+   * - F4
+     - A fully differential booster with no CM control rails its output on
+       a 2 % current mismatch.
+     - serious
+     - Each booster holds its inputs (the cascode sources) at a replica
+       reference through its own CM loop.
+     - ``booster_loop`` prints every differential and CM booster loop.
+       STATUS_F4
+   * - F5
+     - Flip-flops that see CLK in sleep draw about 3.3 uA at 50 MHz.
+     - serious
+     - CLK is gated at the pin by one and2 with the raw ENABLE, every
+       flip-flop sits behind it in reset, no synchroniser.
+     - ``system_high``, ``system_low`` sleep rows with CLK running.
+       STATUS_F5
+   * - F6
+     - ENABLE high while VDD ramps leaves the sequencer unreset.
+     - serious
+     - Interface rule in the datasheet: ENABLE is low while VDD ramps.
+     - The system benches ramp VDD with ENABLE low, ``sequencer_tb`` has a
+       reset test. STATUS_F6
+   * - F7
+     - An off plate at 0 V pulls V1 down by 0.25 V on a CODE step, and RANGE
+       on the pin steps the bias under a raised READY.
+     - moderate
+     - Off plates are parked at VCM, analog blocks take RANGE_Q, which
+       changes only with READY low and HOLD high.
+     - The system benches print ``code_step_cm_mv`` and
+       ``range_toggle_ready_first``. STATUS_F7
+   * - F8
+     - A bias that passes its 150 ns row can still push READY past 300 ns.
+     - moderate
+     - The bias is held to 50 ns at slow_cold in the high range as the
+       project's own goal, and the counts come from slow-corner runs.
+     - ``bias_startup`` prints every start-up case. STATUS_F8
+   * - F9
+     - A fixed lead time constant gives a quarter of the lead in the low
+       range, so Q rises to 6.7 at fast_hot.
+     - moderate
+     - No lead network is used in this cut; the low range is budgeted with
+       no lead.
+     - ``biquad_ac`` Q rows at fast_hot. STATUS_F9
+   * - F10
+     - With Cu/C0 = 0.055 the largest step reaches 5.85 % before mismatch.
+     - moderate
+     - Cu/C0 = 0.052 at tt.
+     - ``biquad_ac`` step rows with mismatch. STATUS_F10
+   * - S1
+     - Wake-up run only at code 0, where the CMFB settles fastest; at code 31
+       the node time constant is 2.6 times longer.
+     - serious
+     - The system benches wake at code 0 after the supply ramp and at code
+       31 after a short sleep, both printed under the wake and CM rows.
+     - ``system_high``, ``system_low``. STATUS_S1
+   * - S2
+     - Sleep after a burst is never simulated, and the OTAs had no
+       power-down input, so isolated mirror gates keep their charge.
+     - serious
+     - Every OTA takes EN (BIAS_EN) and pulls its bias gates to the off rail.
+       The system benches sleep again after the burst and wake after a short
+       sleep.
+     - ``system_high``, ``system_low`` second sleep and wake values.
+       STATUS_S2
