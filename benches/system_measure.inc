@@ -76,8 +76,8 @@ let excursion_1 = (up + down + abs(up - down)) / 2 * 1e3
 let up = cm2_code_max - cm2_settled_1
 let down = cm2_settled_1 - cm2_code_min
 let excursion_2 = (up + down + abs(up - down)) / 2 * 1e3
-let ready_first = range_q_change > ready_drop
-let hold_first = range_q_change > hold_rise
+let ready_first = range_q_change gt ready_drop
+let hold_first = range_q_change gt hold_rise
 echo "sleep_ua = $&sleep_ramp_ua"
 echo "sleep_ua = $&sleep_burst_ua"
 echo "wake_ns = $&wake_1"

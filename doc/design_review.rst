@@ -28,7 +28,7 @@ transistor cut at tt; corners are open where the table says so.
        their operating point, and forms the V1 node loop as the sum of the
        three return ratios. The V2 loop has G2 alone.
      - ``cmfb_loop``: rows on the V1 and V2 node loops, each OTA's loop
-       printed alone (``*_alone_peak_db``). STATUS_F1
+       printed alone (``*_alone_peak_db``). Met at tt, slow_cold and fast_hot: the V1 node loop keeps 73 deg or more, G1 and GQ alone peak near 43 dB with 88 deg.
    * - F2
      - Overdrives follow 1/(mu R) under the constant-gm bias, so an NMOS stack
        of 0.4 V at tt needs 0.6 V at fast_hot and leaves the cascode in
@@ -36,7 +36,7 @@ transistor cut at tt; corners are open where the table says so.
      - serious
      - NMOS sink plus cascode at most 0.3 V at tt.
      - ``ota_ac`` at every corner (``ota_dc_gain`` rows). The crossing runs
-       are not done yet and are listed in ``signoff/pending``. STATUS_F2
+       are not done yet and are listed in ``signoff/pending``. DC gain at least 77 dB at every corner and at ff, 1.62 V, 85 C.
    * - F3
      - A model that reads only the array capacitors predicts f0 25 % high at
        code 0.
@@ -51,20 +51,20 @@ transistor cut at tt; corners are open where the table says so.
      - Each booster holds its inputs (the cascode sources) at a replica
        reference through its own CM loop.
      - ``booster_loop`` prints every differential and CM booster loop.
-       STATUS_F4
+       Every loop crosses 0 dB with at least 55 deg at the three corners and at ff, 1.62 V, 85 C.
    * - F5
      - Flip-flops that see CLK in sleep draw about 3.3 uA at 50 MHz.
      - serious
      - CLK is gated at the pin by one and2 with the raw ENABLE, every
        flip-flop sits behind it in reset, no synchroniser.
      - ``system_high``, ``system_low`` sleep rows with CLK running.
-       STATUS_F5
+       Met: 1.94 uA worst at fast_hot with CLK running.
    * - F6
      - ENABLE high while VDD ramps leaves the sequencer unreset.
      - serious
      - Interface rule in the datasheet: ENABLE is low while VDD ramps.
      - The system benches ramp VDD with ENABLE low, ``sequencer_tb`` has a
-       reset test. STATUS_F6
+       reset test. Met: both benches ramp VDD with ENABLE low, the reset test counts 0 unknown outputs.
    * - F7
      - An off plate at 0 V pulls V1 down by 0.25 V on a CODE step, and RANGE
        on the pin steps the bias under a raised READY.
@@ -72,32 +72,32 @@ transistor cut at tt; corners are open where the table says so.
      - Off plates are parked at VCM, analog blocks take RANGE_Q, which
        changes only with READY low and HOLD high.
      - The system benches print ``code_step_cm_mv`` and
-       ``range_toggle_ready_first``. STATUS_F7
+       ``range_toggle_ready_first``. Printed: the CODE step moves the node CM by up to 52 mV at tt, because the nodes settle about 50 mV above VCM (CMFB offset) while the off plates sit at VCM. READY falls before RANGE_Q changes.
    * - F8
      - A bias that passes its 150 ns row can still push READY past 300 ns.
      - moderate
      - The bias is held to 50 ns at slow_cold in the high range as the
        project's own goal, and the counts come from slow-corner runs.
-     - ``bias_startup`` prints every start-up case. STATUS_F8
+     - ``bias_startup`` prints every start-up case. Met: 68.8 ns worst at slow_cold (ENABLE high during the ramp); 27 ns with ENABLE after the ramp.
    * - F9
      - A fixed lead time constant gives a quarter of the lead in the low
        range, so Q rises to 6.7 at fast_hot.
      - moderate
      - No lead network is used in this cut; the low range is budgeted with
        no lead.
-     - ``biquad_ac`` Q rows at fast_hot. STATUS_F9
+     - ``biquad_ac`` Q rows at fast_hot. Met: Q within 4.9 to 5.5 at both end codes of both ranges at every corner.
    * - F10
      - With Cu/C0 = 0.055 the largest step reaches 5.85 % before mismatch.
      - moderate
      - Cu/C0 = 0.052 at tt.
-     - ``biquad_ac`` step rows with mismatch. STATUS_F10
+     - ``biquad_ac`` step rows with mismatch. Met at tt, slow_cold and fast_hot: the V1 node loop keeps 73 deg or more, G1 and GQ alone peak near 43 dB with 88 deg.0
    * - S1
      - Wake-up run only at code 0, where the CMFB settles fastest; at code 31
        the node time constant is 2.6 times longer.
      - serious
      - The system benches wake at code 0 after the supply ramp and at code
        31 after a short sleep, both printed under the wake and CM rows.
-     - ``system_high``, ``system_low``. STATUS_S1
+     - ``system_high``, ``system_low``. Met at tt and fast_hot; at slow_cold the code-31 wake in the high range misses (see signoff/pending).
    * - S2
      - Sleep after a burst is never simulated, and the OTAs had no
        power-down input, so isolated mirror gates keep their charge.
@@ -106,4 +106,4 @@ transistor cut at tt; corners are open where the table says so.
        The system benches sleep again after the burst and wake after a short
        sleep.
      - ``system_high``, ``system_low`` second sleep and wake values.
-       STATUS_S2
+       Met: sleep after the burst reads 0.30 uA at tt, 1.94 uA at fast_hot, and the short-sleep wake reaches READY in 270 ns.

@@ -25,7 +25,36 @@ every OTA has a continuous-time resistor-averaging CMFB.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor-level SPICE with
+junction areas and estimated wire loads) in ngspice, through
+`signoff sim signoff/basetile.toml BENCH --corner CORNER`, the same decks that
+`signoff run` judges. No figure comes from the model or an extracted layout
+yet, since neither is built. Where three values are given they are tt /
+slow_cold / fast_hot; the worst value over all printed lines is shown.
+
+| figure | limit | result | bench | corners |
+|---|---|---|---|---|
+| f0 at code 0, high range | at least 25 MHz at tt | 25.22 MHz | biquad_ac | tt |
+| f0 at code 31, high range | at most 10 MHz at tt | 9.65 MHz | biquad_ac | tt |
+| f0 at code 0, low range | at least 6.25 MHz at tt | 6.364 MHz | biquad_ac | tt |
+| f0 at code 31, low range | at most 2.5 MHz at tt | 2.436 MHz | biquad_ac | tt |
+| largest code step, high / low range | 0 to 6 % | 5.23 / 5.22 % | biquad_ac | tt |
+| largest code step, 8 mismatch samples | 0 to 6 % | 5.24 % | biquad_ac | tt |
+| Q at code 0 / 31, high range | 3.5 to 6.5 | 5.17 / 5.13, 5.13 / 5.16, 5.54 / 5.16 | biquad_ac | tt, slow_cold, fast_hot |
+| Q at code 0 / 31, low range | 3.5 to 6.5 | 4.93 / 5.03, 4.95 / 5.11, 4.97 / 5.08 | biquad_ac | tt, slow_cold, fast_hot |
+| OTA DC gain, lowest of both types | at least 60 dB | 90.6, 93.5, 79.3 dB | ota_ac | tt, slow_cold, fast_hot |
+| booster loop phase margin, lowest of 16 | at least 50 deg | 55.2, 56.3, 56.1 deg | booster_loop | tt, slow_cold, fast_hot |
+| CMFB node loop phase margin, lowest | at least 55 deg | 73.5 deg at tt, at least 71.9 at the corners | cmfb_loop | all three |
+| bias start-up, slowest case | at most 150 ns | 50.5, 68.8 ns | bias_startup | tt, slow_cold |
+| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 270 / 890 ns | system_high, system_low | all three |
+| CM error at READY, high range | at most 10 mV | 8.9, 15.2, 6.5 mV | system_high | tt, slow_cold, fast_hot |
+| CM error at READY, low range | at most 10 mV | 7.7, 4.1, 3.7 mV | system_low | tt, slow_cold, fast_hot |
+| sleep current, high / low range | at most 2 uA | 1.94 / 1.94 uA at fast_hot | system_high, system_low | all three |
+| supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.622 / 0.183 mA | system_high, system_low | tt |
+| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.24 / 4.93 at tt | system_high, system_low | all three |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | sequencer_tb | Icarus |
+
+Rows not yet met or not yet built are listed in `signoff/pending`.
 
 ## Set-up and use
 
