@@ -3,25 +3,15 @@
 # Each file bp_<range>_<code>.txt holds frequency, real and imaginary parts of the
 # differential output over the differential input.
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval bandpass {}
 
 # READ
 proc bandpass::read_response {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
-
     set points {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} { continue }
-        if {[string is alpha -strict [string index [lindex $words 0] 0]]} { continue }
-        if {[llength $words] != 3} { error "$path: expected frequency, real, imaginary: $line" }
-        foreach word $words {
-            if {![string is double -strict $word]} { error "$path: not a number: $line" }
-        }
-        lassign $words frequency re im
+    foreach row [wrdata::read_rows $path 3] {
+        lassign $row frequency re im
         set magnitude [expr {hypot($re, $im)}]
         if {$magnitude <= 0} { error "$path: zero response at $frequency Hz" }
         lappend points [list $frequency $magnitude]

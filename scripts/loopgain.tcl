@@ -3,26 +3,13 @@
 # A file loop_<figure>__<label>.txt must cross 0 dB and prints "<figure> = <margin>";
 # a file loopinfo__<label>.txt is a loop that may stay below 0 dB and prints its peak only.
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval loopgain {}
 
 # READ
 proc loopgain::read_response {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
-
-    set points {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} { continue }
-        if {[string is alpha -strict [string index [lindex $words 0] 0]]} { continue }
-        if {[llength $words] != 3} { error "$path: expected frequency, real, imaginary: $line" }
-        foreach word $words {
-            if {![string is double -strict $word]} { error "$path: not a number: $line" }
-        }
-        lappend points $words
-    }
+    set points [wrdata::read_rows $path 3]
     if {[llength $points] < 3} { error "$path: fewer than three points" }
     return $points
 }

@@ -5,26 +5,16 @@
 # Q comes from a straight-line fit of the log of the peak amplitudes against
 # time: the envelope decays as exp(-alpha t) with alpha = w0 / (2 Q).
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval ringdown {}
 
 # READ
 proc ringdown::read_wave {path {from -1e99} {to 1e99}} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
-
     set samples {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} { continue }
-        if {[string is alpha -strict [string index [lindex $words 0] 0]]} { continue }
-        if {[llength $words] != 2} { error "$path: expected time and value: $line" }
-        foreach word $words {
-            if {![string is double -strict $word]} { error "$path: not a number: $line" }
-        }
-        lassign $words time
-        if {$time >= $from && $time <= $to} { lappend samples $words }
+    foreach row [wrdata::read_rows $path 2] {
+        lassign $row time
+        if {$time >= $from && $time <= $to} { lappend samples $row }
     }
     if {[llength $samples] < 50} { error "$path: fewer than 50 samples" }
     return $samples
