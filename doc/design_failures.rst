@@ -36,7 +36,25 @@ OTA bias slower than the bias slot
     onto the gates of every PMOS mirror with 10 uA, which takes about 100 ns.
     HOLD fell after 80 ns, before the CMFB and boosters were biased, and the
     output CM ran to 1.3 V before it recovered, 227 mV off at READY. The high
-    range's bias slot was lengthened from 4 to 7 cycles.
+    range's bias slot was lengthened, and the bias now sinks an extra 10 uA
+    from every IB pin while HOLD is high, so the mirror gates leave VDD about
+    twice as fast.
+
+Wake slots at slow_cold
+    At code 31 after a short sleep the node CM at READY was still 15 mV from
+    its settled value at slow_cold with 7 bias and 6 settle cycles. Splits of
+    the 14 cycles that fit in 300 ns were tried: 7 and 7 gave 13.3 mV, 5 and 9
+    gave 10.05 mV, 4 and 10 left the OTAs unbiased at HOLD (125 mV). The
+    design keeps 5 and 9 cycles, and the row stays open at slow_cold; the
+    remaining error is the CMFB offset of about 20 mV, which the node must
+    travel after HOLD at the slowest CM loop (code 31).
+
+Precharge switches and VCM
+    When HOLD fell at code 31, where no off plate loads VCM, the precharge
+    divider's bottom switch stayed on after the top one and pulled VCM to
+    0.16 V. The divider now reaches VCM through one transmission gate, its
+    supply switches turn off some 30 ns later through gate resistors, and a
+    1 pF MIM decouples VCM.
 
 Ring-down fit misled by the step
     The first ring-down fit took a 0.07 mV glitch at the input step as its

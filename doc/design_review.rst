@@ -72,7 +72,7 @@ transistor cut at tt; corners are open where the table says so.
      - Off plates are parked at VCM, analog blocks take RANGE_Q, which
        changes only with READY low and HOLD high.
      - The system benches print ``code_step_cm_mv`` and
-       ``range_toggle_ready_first``. Printed: the CODE step moves the node CM by up to 52 mV at tt, because the nodes settle about 50 mV above VCM (CMFB offset) while the off plates sit at VCM. READY falls before RANGE_Q changes.
+       ``range_toggle_ready_first``. Printed: the CODE step moves the node CM by up to 46 mV at tt and 53 mV at fast_hot, because the nodes settle about 50 mV above VCM (CMFB offset) while the off plates sit at VCM. READY falls before RANGE_Q changes.
    * - F8
      - A bias that passes its 150 ns row can still push READY past 300 ns.
      - moderate
@@ -106,4 +106,4 @@ transistor cut at tt; corners are open where the table says so.
        The system benches sleep again after the burst and wake after a short
        sleep.
      - ``system_high``, ``system_low`` second sleep and wake values.
-       Met: sleep after the burst reads 0.30 uA at tt, 1.94 uA at fast_hot, and the short-sleep wake reaches READY in 270 ns.
+       Met: sleep after the burst reads 0.30 uA at tt, 1.94 uA at fast_hot, and the short-sleep wake reaches READY in 290 ns.

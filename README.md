@@ -46,12 +46,12 @@ slow_cold / fast_hot; the worst value over all printed lines is shown.
 | booster loop phase margin, lowest of 16 | at least 50 deg | 55.2, 56.3, 56.1 deg | booster_loop | tt, slow_cold, fast_hot |
 | CMFB node loop phase margin, lowest | at least 55 deg | 73.5 deg at tt, at least 71.9 at the corners | cmfb_loop | all three |
 | bias start-up, slowest case | at most 150 ns | 50.5, 68.8 ns | bias_startup | tt, slow_cold |
-| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 270 / 890 ns | system_high, system_low | all three |
-| CM error at READY, high range | at most 10 mV | 8.9, 15.2, 6.5 mV | system_high | tt, slow_cold, fast_hot |
+| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 290 / 890 ns | system_high, system_low | all three |
+| CM error at READY, high range | at most 10 mV | 4.3, 10.05 (missed), 3.4 mV | system_high | tt, slow_cold, fast_hot |
 | CM error at READY, low range | at most 10 mV | 7.7, 4.1, 3.7 mV | system_low | tt, slow_cold, fast_hot |
 | sleep current, high / low range | at most 2 uA | 1.94 / 1.94 uA at fast_hot | system_high, system_low | all three |
 | supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.622 / 0.183 mA | system_high, system_low | tt |
-| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.24 / 4.93 at tt | system_high, system_low | all three |
+| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.23 / 4.93 at tt | system_high, system_low | all three |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | sequencer_tb | Icarus |
 
 Rows not yet met or not yet built are listed in `signoff/pending`.
