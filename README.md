@@ -26,35 +26,41 @@ every OTA has a continuous-time resistor-averaging CMFB.
 ## Results
 
 Every figure below comes from the schematic (transistor-level SPICE with
-junction areas and estimated wire loads) in ngspice, through
-`signoff sim signoff/basetile.toml BENCH --corner CORNER`, the same decks that
-`signoff run` judges. No figure comes from the model or an extracted layout
-yet, since neither is built. Where three values are given they are tt /
-slow_cold / fast_hot; the worst value over all printed lines is shown.
+junction areas and estimated wire loads) in ngspice, from one whole
+`signoff run signoff/basetile.toml` at tt, slow_cold (ss, 1.62 V, -40 C, R and
+C high) and fast_hot (ff, 1.98 V, 85 C, R and C low), with 8 fixed-seed
+mismatch samples at tt for the code steps. The worst value over every corner
+and every printed line is shown, with the corner where it occurs. No figure
+comes from the model or an extracted layout yet, since neither is built.
 
-| figure | limit | result | bench | corners |
+| figure | limit | worst | where | bench |
 |---|---|---|---|---|
-| f0 at code 0, high range | at least 25 MHz at tt | 25.22 MHz | biquad_ac | tt |
-| f0 at code 31, high range | at most 10 MHz at tt | 9.65 MHz | biquad_ac | tt |
-| f0 at code 0, low range | at least 6.25 MHz at tt | 6.364 MHz | biquad_ac | tt |
-| f0 at code 31, low range | at most 2.5 MHz at tt | 2.436 MHz | biquad_ac | tt |
-| largest code step, high / low range | 0 to 6 % | 5.23 / 5.22 % | biquad_ac | tt |
-| largest code step, 8 mismatch samples | 0 to 6 % | 5.24 % | biquad_ac | tt |
-| Q at code 0 / 31, high range | 3.5 to 6.5 | 5.17 / 5.13, 5.13 / 5.16, 5.54 / 5.16 | biquad_ac | tt, slow_cold, fast_hot |
-| Q at code 0 / 31, low range | 3.5 to 6.5 | 4.93 / 5.03, 4.95 / 5.11, 4.97 / 5.08 | biquad_ac | tt, slow_cold, fast_hot |
-| OTA DC gain, lowest of both types | at least 60 dB | 90.6, 93.5, 79.3 dB | ota_ac | tt, slow_cold, fast_hot |
-| booster loop phase margin, lowest of 16 | at least 50 deg | 55.2, 56.3, 56.1 deg | booster_loop | tt, slow_cold, fast_hot |
-| CMFB node loop phase margin, lowest | at least 55 deg | 73.5 deg at tt, at least 71.9 at the corners | cmfb_loop | all three |
-| bias start-up, slowest case | at most 150 ns | 50.5, 68.8 ns | bias_startup | tt, slow_cold |
-| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 290 / 890 ns | system_high, system_low | all three |
-| CM error at READY, high range | at most 10 mV | 4.3, 10.05 (missed), 3.4 mV | system_high | tt, slow_cold, fast_hot |
-| CM error at READY, low range | at most 10 mV | 7.7, 4.1, 3.7 mV | system_low | tt, slow_cold, fast_hot |
-| sleep current, high / low range | at most 2 uA | 1.94 / 1.94 uA at fast_hot | system_high, system_low | all three |
-| supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.622 / 0.183 mA | system_high, system_low | tt |
-| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.23 / 4.93 at tt | system_high, system_low | all three |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | sequencer_tb | Icarus |
+| f0 at code 0, high range | at least 25 MHz at tt | 25.22 MHz | tt | biquad_ac |
+| f0 at code 31, high range | at most 10 MHz at tt | 9.65 MHz | tt | biquad_ac |
+| f0 at code 0, low range | at least 6.25 MHz at tt | 6.364 MHz | tt | biquad_ac |
+| f0 at code 31, low range | at most 2.5 MHz at tt | 2.436 MHz | tt | biquad_ac |
+| high range span holds 16 MHz (code 0 / code 31) | at least / at most 16 MHz | 18.02 / 12.93 MHz | slow_cold / fast_hot | biquad_ac |
+| low range span holds 4 MHz (code 0 / code 31) | at least / at most 4 MHz | 4.529 / 3.267 MHz | slow_cold / fast_hot | biquad_ac |
+| largest code step, high / low range | 0 to 6 % | 5.30 / 5.28 % | slow_cold | biquad_ac |
+| largest code step with mismatch, high / low | 0 to 6 % | 5.25 / 5.24 % | tt sample 8 | biquad_ac |
+| Q at code 0 / 31, high range | 3.5 to 6.5 | 5.54 / 5.16 | fast_hot | biquad_ac |
+| Q at code 0 / 31, low range | 3.5 to 6.5 | 4.93 / 5.11 | tt / slow_cold | biquad_ac |
+| OTA DC gain, high / low range | at least 60 dB | 79.3 / 83.6 dB | fast_hot | ota_ac |
+| booster loop phase margin, high / low | at least 50 deg | 55.2 / 56.1 deg | tt / fast_hot | booster_loop |
+| CMFB node loop phase margin, high / low | at least 55 deg | 71.9 / 74.8 deg | fast_hot / slow_cold | cmfb_loop |
+| bias start-up, slowest case | at most 150 ns | 68.8 ns | slow_cold | bias_startup |
+| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 290.8 / 890.8 ns | slow_cold | system_high, system_low |
+| CM error at READY, high range | at most 10 mV | 10.05 mV (missed) | slow_cold | system_high |
+| CM error at READY, low range | at most 10 mV | 7.6 mV | tt | system_low |
+| sleep current, high / low range | at most 2 uA | 1.943 / 1.942 uA | fast_hot | system_high, system_low |
+| supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.622 / 0.183 mA | tt | system_high, system_low |
+| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.53 / 4.93 | fast_hot / tt | system_high, system_low |
+| wake, high range (stretch) | at most 150 ns | 290.8 ns (missed) | slow_cold | system_high |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | sequencer_tb |
 
-Rows not yet met or not yet built are listed in `signoff/pending`.
+The whole run took 20 minutes on 8 cores, with the three planted faults. Rows
+not yet met and parts not yet built (the drawn OTA, the Verilog-A model, the
+sequencer's OpenROAD flow and their rows) are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -68,7 +74,7 @@ make test     # the project's tests: measurement scripts, netlist writer, sequen
 ```
 
 `make signoff` runs the whole sign-off (`signoff run signoff/basetile.toml`),
-which takes several minutes. `.ci/run` installs what it needs and runs the
+which takes about 20 minutes on 8 cores. `.ci/run` installs what it needs and runs the
 build, the tests and every configuration in `signoff/`.
 
 ## Sign-off
