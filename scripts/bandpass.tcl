@@ -93,13 +93,7 @@ proc bandpass::main {folder} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv]} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        set folder [pwd]
-    }
+    set folder [wrdata::run_folder $argv]
     if {[catch {bandpass::main $folder} message]} {
         puts stderr "bandpass: $message"
         exit 1

@@ -77,13 +77,7 @@ proc loopgain::main {folder} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv]} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        set folder [pwd]
-    }
+    set folder [wrdata::run_folder $argv]
     if {[catch {loopgain::main $folder} message]} {
         puts stderr "loopgain: $message"
         exit 1

@@ -23,3 +23,11 @@ proc wrdata::read_rows {path columns} {
     }
     return $rows
 }
+
+# The run folder of a post-processor: its argument, else the one signoff names,
+# else the current folder.
+proc wrdata::run_folder {arguments} {
+    if {[llength $arguments]} { return [lindex $arguments 0] }
+    if {[info exists ::env(SIGNOFF_DIR)]} { return $::env(SIGNOFF_DIR) }
+    return [pwd]
+}
