@@ -1,12 +1,13 @@
 booster_loop: loop gain of each booster, differential and common mode, both ranges
-.include build/loops/ota_open_bn.spice
-.include build/loops/ota_open_bp.spice
-.include build/loops/ota_q_open_bn.spice
-.include build/loops/ota_q_open_bp.spice
+.include ota_cut_bn.spice
+.include ota_cut_bp.spice
+.include ota_q_cut_bn.spice
+.include ota_q_cut_bp.spice
 
 * FIXTURE
-* One opened copy per OTA type and booster. Each break carries a series source (voltage run)
-* and a shunt source (current run); the control block sets which of them is live.
+* One cut copy per OTA type and booster: the booster outputs come out on ar and br, the cascode
+* gates on a and b. Each break carries a series source (voltage run) and a shunt source (current
+* run); the control block sets which of them is live.
 .param vcm={vdd/3}
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
@@ -23,7 +24,7 @@ Cn OUTN 0 2p
 
 * ota, booster_n
 Iib_ota_bn ib_ota_bn 0 10u
-Xota_bn vdd 0 inp_ota_bn inn_ota_bn outp_ota_bn outn_ota_bn ib_ota_bn vcm range hold en a_ota_bn ar_ota_bn b_ota_bn br_ota_bn ota_open_bn
+Xota_bn vdd 0 inp_ota_bn inn_ota_bn outp_ota_bn outn_ota_bn ib_ota_bn vcm range hold en ar_ota_bn a_ota_bn br_ota_bn b_ota_bn ota_cut_bn
 Xfota_bn vdd vcm inp_ota_bn inn_ota_bn outp_ota_bn outn_ota_bn dut_frame
 Va_ota_bn a_ota_bn ar_ota_bn dc 0 ac 0
 Vb_ota_bn b_ota_bn br_ota_bn dc 0 ac 0
@@ -32,7 +33,7 @@ Ib_ota_bn 0 b_ota_bn dc 0 ac 0
 
 * ota, booster_p
 Iib_ota_bp ib_ota_bp 0 10u
-Xota_bp vdd 0 inp_ota_bp inn_ota_bp outp_ota_bp outn_ota_bp ib_ota_bp vcm range hold en a_ota_bp ar_ota_bp b_ota_bp br_ota_bp ota_open_bp
+Xota_bp vdd 0 inp_ota_bp inn_ota_bp outp_ota_bp outn_ota_bp ib_ota_bp vcm range hold en ar_ota_bp a_ota_bp br_ota_bp b_ota_bp ota_cut_bp
 Xfota_bp vdd vcm inp_ota_bp inn_ota_bp outp_ota_bp outn_ota_bp dut_frame
 Va_ota_bp a_ota_bp ar_ota_bp dc 0 ac 0
 Vb_ota_bp b_ota_bp br_ota_bp dc 0 ac 0
@@ -41,7 +42,7 @@ Ib_ota_bp 0 b_ota_bp dc 0 ac 0
 
 * ota_q, booster_n
 Iib_ota_q_bn ib_ota_q_bn 0 10u
-Xota_q_bn vdd 0 inp_ota_q_bn inn_ota_q_bn outp_ota_q_bn outn_ota_q_bn ib_ota_q_bn vcm range hold en a_ota_q_bn ar_ota_q_bn b_ota_q_bn br_ota_q_bn ota_q_open_bn
+Xota_q_bn vdd 0 inp_ota_q_bn inn_ota_q_bn outp_ota_q_bn outn_ota_q_bn ib_ota_q_bn vcm range hold en ar_ota_q_bn a_ota_q_bn br_ota_q_bn b_ota_q_bn ota_q_cut_bn
 Xfota_q_bn vdd vcm inp_ota_q_bn inn_ota_q_bn outp_ota_q_bn outn_ota_q_bn dut_frame
 Va_ota_q_bn a_ota_q_bn ar_ota_q_bn dc 0 ac 0
 Vb_ota_q_bn b_ota_q_bn br_ota_q_bn dc 0 ac 0
@@ -50,7 +51,7 @@ Ib_ota_q_bn 0 b_ota_q_bn dc 0 ac 0
 
 * ota_q, booster_p
 Iib_ota_q_bp ib_ota_q_bp 0 10u
-Xota_q_bp vdd 0 inp_ota_q_bp inn_ota_q_bp outp_ota_q_bp outn_ota_q_bp ib_ota_q_bp vcm range hold en a_ota_q_bp ar_ota_q_bp b_ota_q_bp br_ota_q_bp ota_q_open_bp
+Xota_q_bp vdd 0 inp_ota_q_bp inn_ota_q_bp outp_ota_q_bp outn_ota_q_bp ib_ota_q_bp vcm range hold en ar_ota_q_bp a_ota_q_bp br_ota_q_bp b_ota_q_bp ota_q_cut_bp
 Xfota_q_bp vdd vcm inp_ota_q_bp inn_ota_q_bp outp_ota_q_bp outn_ota_q_bp dut_frame
 Va_ota_q_bp a_ota_q_bp ar_ota_q_bp dc 0 ac 0
 Vb_ota_q_bp b_ota_q_bp br_ota_q_bp dc 0 ac 0

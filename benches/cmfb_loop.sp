@@ -1,10 +1,8 @@
 cmfb_loop: common-mode loops of the biquad nodes at code 0, by double injection
 
-.include spice/ota.spice
-.include spice/ota_q.spice
-.include build/loops/ota_open_cm.spice
-.include build/loops/ota_q_open_cm.spice
-.include build/loops/biquad_open_cm.spice
+.include ota_cut_cm.spice
+.include ota_q_cut_cm.spice
+.include biquad_cut_cm.spice
 
 * SUPPLY AND CONTROLS
 VDD vdd 0 {vdd}
@@ -22,8 +20,8 @@ Rcode0 0 code0 1k
 * DUT
 Xbias vdd 0 en range hold ib1 ib2 ib3 ib4 vcm bias
 Xdut vdd 0 inp inn outp outn code4 code3 code2 code1 code0 range ib1 ib2 ib3 ib4 vcm hold en
-+ g1_cm_ctrl g1_cm_ctrl_ret gq_cm_ctrl gq_cm_ctrl_ret g2_cm_ctrl g2_cm_ctrl_ret g3_cm_ctrl g3_cm_ctrl_ret
-+ biquad_open_cm
++ g1_cm_ctrl_ret g1_cm_ctrl gq_cm_ctrl_ret gq_cm_ctrl g2_cm_ctrl_ret g2_cm_ctrl g3_cm_ctrl_ret g3_cm_ctrl
++ biquad_cut_cm
 Rinp vcm inp 50
 Rinn vcm inn 50
 
