@@ -1,0 +1,17 @@
+# DRAWN OTA
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: $(BUILD)/layout/ota.gds
+
+# Magic exits 0 after a Tcl error, so the GDS is removed first and checked after.
+$(BUILD)/layout/ota.gds: layout/ota.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl > $(BUILD)/layout/ota.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i -A3 error $(BUILD)/layout/ota.log; exit 1; }
+
+layout-png: $(BUILD)/layout/ota.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/layout.png
