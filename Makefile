@@ -3,15 +3,15 @@ BUILD := build
 CONFIG := signoff/basetile.toml
 export PDK_ROOT
 
-.PHONY: all tile netlists test signoff clean
+.PHONY: all tile netlists test signoff crossings mismatch clean
 
 all: tile
 
 # MAIN JOB
 # the whole tile at typical, both ranges
-tile: netlists
-	signoff sim $(CONFIG) system_high --corner tt
-	signoff sim $(CONFIG) system_low --corner tt
+tile: netlists layout
+	signoff sim $(CONFIG) system_high system_low --corner tt -j 2 --out $(BUILD)/tile
+	@tclsh scripts/tile_table.tcl $(BUILD)/tile/spec tt
 
 netlists: sequencer-netlist
 
@@ -22,8 +22,29 @@ test: sequencer-tb sequencer-tb-gates
 	tclsh tests/run_all.tcl $(TCL_TESTS)
 
 # SIGN-OFF
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/ota.toml
+
+# RECORDED SWEEPS
+# Outside CI. Each writes its figures under build/sweeps and its tables into doc/,
+# failures too, and then fails if signoff sim did.
+JOBS ?= $(shell nproc)
+CROSSING_BENCHES := ota_ac booster_loop cmfb_loop cap_array_ac bias_startup biquad_ac system_high
+CROSSING_CORNERS := ss_cold_1v98,ff_hot_1v62,ss_rc_low,ff_rc_high
+MISMATCH_BENCHES := ota_ac booster_loop system_high system_low
+
+crossings: netlists layout
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+		--out $(BUILD)/sweeps/crossings > $(BUILD)/sweeps_crossings.log 2>&1; status=$$?; \
+	tclsh scripts/sweep_table.tcl $(BUILD)/sweeps/crossings/spec "Crossing figures" > doc/crossing_figures.rst && \
+	exit $$status
+
+mismatch: netlists layout
+	signoff sim sweeps/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 8 -j $(JOBS) \
+		--out $(BUILD)/sweeps/mismatch > $(BUILD)/sweeps_mismatch.log 2>&1; status=$$?; \
+	tclsh scripts/sweep_table.tcl $(BUILD)/sweeps/mismatch/spec "Mismatch figures" > doc/mismatch_figures.rst && \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

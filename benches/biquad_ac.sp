@@ -45,6 +45,11 @@ Cnextn nextn 0 2p
 Crp outp 0 30f
 Crn outn 0 30f
 
+* Each code's operating point costs more than its sweep. The direct Newton solve
+* never converges on this netlist, so it is skipped for gmin stepping, which
+* halves the time of every operating point.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,7 +23,8 @@ Xdut vdd 0 p n vcm c4 c3 c2 c1 c0 cap_array
 .control
 set num_threads=1
 
-foreach code 0 1 15 16 31
+set capacitances = ( )
+foreach code 0 1 2 4 8 16 31
   let code_value = $code
   let bit4 = floor(code_value / 16)
   let bit3 = floor(code_value / 8) - 2 * floor(code_value / 16)
@@ -45,17 +46,26 @@ foreach code 0 1 15 16 31
   let c_ff = imag(y[0]) / (2 * pi * 1e6) * 1e15
   let lead = 90 - ph(y[24]) * 180 / pi
   echo "c_code{$code}_ff = $&c_ff"
-  if code_value = 0
-    set c_first = $&c_ff
-  end
+  echo "lead_code{$code}_deg = $&lead"
+  set capacitances = ( $capacitances $&c_ff )
   if code_value = 31
-    set c_last = $&c_ff
     echo "lead_deg = $&lead"
   end
-  echo "lead_code{$code}_deg = $&lead"
   destroy all
 end
-let cu = ($c_last - $c_first) / 31
+
+* BIT WEIGHTS
+* each bit against its share of the whole span, so a swapped or dead bit
+* reads far from 1
+let c_first = $capacitances[1]
+let cu = ($capacitances[7] - c_first) / 31
 echo "cu_ff = $&cu"
+let index = 2
+foreach code 1 2 4 8 16
+  let weight = ($capacitances[$&index] - c_first) / ($code * cu)
+  echo "bit_weight = $&weight"
+  echo "bit_weight_code{$code} = $&weight"
+  let index = index + 1
+end
 .endc
 .end

@@ -5,6 +5,9 @@ ota_ac: open-loop gain, transconductance, excess phase and supply current of ota
 * FIXTURE
 * Each type runs in both ranges side by side. The "load" copy drives 2.0 pF per side for
 * gain and excess phase, and the "short" copy has its outputs held at VCM for G.
+* The load copies are driven through series capacitors and closed at DC alone by
+* inductors from each output to the opposite input, so that an input offset under
+* mismatch does not rail the outputs. Both are open from 1 Hz up.
 .param vcm={vdd/3}
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
@@ -17,8 +20,12 @@ Vinn sign vcm dc 0 ac -0.5
 * ota, high range
 Vdd_oh vdd_oh 0 {vdd}
 Iib_oh ib_oh 0 10u
-Rp_oh sigp inp_oh 100
-Rn_oh sign inn_oh 100
+Rp_oh sigp cp_oh 100
+Rn_oh sign cn_oh 100
+Cp_in_oh cp_oh inp_oh 1
+Cn_in_oh cn_oh inn_oh 1
+Lp_fb_oh outn_oh inp_oh 1e9
+Ln_fb_oh outp_oh inn_oh 1e9
 Xoh vdd_oh 0 inp_oh inn_oh outp_oh outn_oh ib_oh vcm range_high hold en ota
 Cp_oh outp_oh 0 2p
 Cn_oh outn_oh 0 2p
@@ -26,8 +33,12 @@ Cn_oh outn_oh 0 2p
 * ota, low range
 Vdd_ol vdd_ol 0 {vdd}
 Iib_ol ib_ol 0 2.5u
-Rp_ol sigp inp_ol 100
-Rn_ol sign inn_ol 100
+Rp_ol sigp cp_ol 100
+Rn_ol sign cn_ol 100
+Cp_in_ol cp_ol inp_ol 1
+Cn_in_ol cn_ol inn_ol 1
+Lp_fb_ol outn_ol inp_ol 1e9
+Ln_fb_ol outp_ol inn_ol 1e9
 Xol vdd_ol 0 inp_ol inn_ol outp_ol outn_ol ib_ol vcm range_low hold en ota
 Cp_ol outp_ol 0 2p
 Cn_ol outn_ol 0 2p
@@ -35,8 +46,12 @@ Cn_ol outn_ol 0 2p
 * ota_q, high range
 Vdd_qh vdd_qh 0 {vdd}
 Iib_qh ib_qh 0 10u
-Rp_qh sigp inp_qh 100
-Rn_qh sign inn_qh 100
+Rp_qh sigp cp_qh 100
+Rn_qh sign cn_qh 100
+Cp_in_qh cp_qh inp_qh 1
+Cn_in_qh cn_qh inn_qh 1
+Lp_fb_qh outn_qh inp_qh 1e9
+Ln_fb_qh outp_qh inn_qh 1e9
 Xqh vdd_qh 0 inp_qh inn_qh outp_qh outn_qh ib_qh vcm range_high hold en ota_q
 Cp_qh outp_qh 0 2p
 Cn_qh outn_qh 0 2p
@@ -44,8 +59,12 @@ Cn_qh outn_qh 0 2p
 * ota_q, low range
 Vdd_ql vdd_ql 0 {vdd}
 Iib_ql ib_ql 0 2.5u
-Rp_ql sigp inp_ql 100
-Rn_ql sign inn_ql 100
+Rp_ql sigp cp_ql 100
+Rn_ql sign cn_ql 100
+Cp_in_ql cp_ql inp_ql 1
+Cn_in_ql cn_ql inn_ql 1
+Lp_fb_ql outn_ql inp_ql 1e9
+Ln_fb_ql outp_ql inn_ql 1e9
 Xql vdd_ql 0 inp_ql inn_ql outp_ql outn_ql ib_ql vcm range_low hold en ota_q
 Cp_ql outp_ql 0 2p
 Cn_ql outn_ql 0 2p

@@ -3,6 +3,9 @@ ota_gain: differential DC gain of the ota alone, each range
 
 * FIXTURE
 * 100 ohm source on each input. Each output drives the next stage's 2 pF and 30 fF of routing.
+* The inputs are driven through series capacitors and the outputs return to the opposite
+* inputs through inductors, which close the loop at DC alone, so that an input offset
+* cannot rail the outputs. Both are open from 1 Hz up.
 .param vcm={vdd/3}
 Vcm vcm 0 {vcm}
 Ven en 0 {vdd}
@@ -15,8 +18,12 @@ Vinn sign vcm dc 0 ac -0.5
 * HIGH RANGE
 Vdd_h vdd_h 0 {vdd}
 Iib_h ib_h 0 10u
-Rp_h sigp inp_h 100
-Rn_h sign inn_h 100
+Rp_h sigp cp_h 100
+Rn_h sign cn_h 100
+Cp_in_h cp_h inp_h 1
+Cn_in_h cn_h inn_h 1
+Lp_fb_h outn_h inp_h 1e9
+Ln_fb_h outp_h inn_h 1e9
 Xh vdd_h 0 inp_h inn_h outp_h outn_h ib_h vcm range_high hold en ota
 Cp_h outp_h 0 2p
 Cn_h outn_h 0 2p
@@ -26,8 +33,12 @@ Cwn_h outn_h 0 30f
 * LOW RANGE
 Vdd_l vdd_l 0 {vdd}
 Iib_l ib_l 0 2.5u
-Rp_l sigp inp_l 100
-Rn_l sign inn_l 100
+Rp_l sigp cp_l 100
+Rn_l sign cn_l 100
+Cp_in_l cp_l inp_l 1
+Cn_in_l cn_l inn_l 1
+Lp_fb_l outn_l inp_l 1e9
+Ln_fb_l outp_l inn_l 1e9
 Xl vdd_l 0 inp_l inn_l outp_l outn_l ib_l vcm range_low hold en ota
 Cp_l outp_l 0 2p
 Cn_l outn_l 0 2p
