@@ -6,6 +6,7 @@ run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let cm1 = (v(outp) + v(outn)) / 2
 let cm2 = (v(xtile.xbiquad.v2p) + v(xtile.xbiquad.v2n)) / 2
+let vcm = v(xtile.vcm)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let supply = -i(vdd)
@@ -19,6 +20,8 @@ meas tran enable_off when v(enable)=$&half fall=1
 meas tran code_wake when v(code0)=$&half rise=2
 meas tran enable_2 when v(enable)=$&half rise=2
 meas tran ready_2 when v(ready)=$&half rise=2
+meas tran hold_fall_1 when v(xtile.hold)=$&half fall=1
+meas tran hold_fall_2 when v(xtile.hold)=$&half fall=2
 meas tran toggle when v(range)=$&half cross=1 from=$&enable_2
 
 * SLEEP AFTER THE RAMP AND AFTER A BURST
@@ -30,18 +33,44 @@ let to = code_wake - 5n
 meas tran sleep_burst avg supply from=$&from to=$&to
 
 * WAKE AT CODE 0 AFTER THE RAMP, AT CODE 31 AFTER A SHORT SLEEP
+* The settled window ends 5 ns before the input step (wake 1) or the RANGE toggle
+* (wake 2). Its slope is taken between the means of its first and last 10 ns.
 let from = step_at - 40n
 let to = step_at - 5n
+let early = from + 10n
+let late = to - 10n
 meas tran cm1_settled_1 avg cm1 from=$&from to=$&to
 meas tran cm2_settled_1 avg cm2 from=$&from to=$&to
+meas tran vcm_settled_1 avg vcm from=$&from to=$&to
+meas tran cm1_early_1 avg cm1 from=$&from to=$&early
+meas tran cm2_early_1 avg cm2 from=$&from to=$&early
+meas tran cm1_late_1 avg cm1 from=$&late to=$&to
+meas tran cm2_late_1 avg cm2 from=$&late to=$&to
 let from = toggle - 40n
 let to = toggle - 5n
+let early = from + 10n
+let late = to - 10n
 meas tran cm1_settled_2 avg cm1 from=$&from to=$&to
 meas tran cm2_settled_2 avg cm2 from=$&from to=$&to
+meas tran vcm_settled_2 avg vcm from=$&from to=$&to
+meas tran cm1_early_2 avg cm1 from=$&from to=$&early
+meas tran cm2_early_2 avg cm2 from=$&from to=$&early
+meas tran cm1_late_2 avg cm1 from=$&late to=$&to
+meas tran cm2_late_2 avg cm2 from=$&late to=$&to
 meas tran cm1_ready_1 find cm1 at=$&ready_1
 meas tran cm2_ready_1 find cm2 at=$&ready_1
 meas tran cm1_ready_2 find cm1 at=$&ready_2
 meas tran cm2_ready_2 find cm2 at=$&ready_2
+
+* VCM WHILE HELD AND AT READY
+let from = hold_fall_1 - 10n
+let to = hold_fall_1 - 1n
+meas tran vcm_held_1 avg vcm from=$&from to=$&to
+let from = hold_fall_2 - 10n
+let to = hold_fall_2 - 1n
+meas tran vcm_held_2 avg vcm from=$&from to=$&to
+meas tran vcm_ready_1 find vcm at=$&ready_1
+meas tran vcm_ready_2 find vcm at=$&ready_2
 
 * RUNNING
 let from = step_at - 140n
@@ -70,6 +99,18 @@ let error_21 = abs(cm2_ready_1 - cm2_settled_1) * 1e3
 let error_12 = abs(cm1_ready_2 - cm1_settled_2) * 1e3
 let error_22 = abs(cm2_ready_2 - cm2_settled_2) * 1e3
 let running_ma = running * 1e3
+let slope_11 = abs(cm1_late_1 - cm1_early_1) / 25n * 1e-3
+let slope_21 = abs(cm2_late_1 - cm2_early_1) / 25n * 1e-3
+let slope_12 = abs(cm1_late_2 - cm1_early_2) / 25n * 1e-3
+let slope_22 = abs(cm2_late_2 - cm2_early_2) / 25n * 1e-3
+let offset_11 = abs(cm1_settled_1 - vcm_settled_1) * 1e3
+let offset_21 = abs(cm2_settled_1 - vcm_settled_1) * 1e3
+let offset_12 = abs(cm1_settled_2 - vcm_settled_2) * 1e3
+let offset_22 = abs(cm2_settled_2 - vcm_settled_2) * 1e3
+let held_1 = abs(vcm_held_1 - vcm_settled_1) * 1e3
+let held_2 = abs(vcm_held_2 - vcm_settled_2) * 1e3
+let creep_ready_1 = abs(vcm_ready_1 - vcm_settled_1) * 1e3
+let creep_ready_2 = abs(vcm_ready_2 - vcm_settled_2) * 1e3
 let up = cm1_code_max - cm1_settled_1
 let down = cm1_settled_1 - cm1_code_min
 let excursion_1 = (up + down + abs(up - down)) / 2 * 1e3
@@ -86,6 +127,18 @@ echo "cm_error_mv = $&error_11"
 echo "cm_error_mv = $&error_21"
 echo "cm_error_mv = $&error_12"
 echo "cm_error_mv = $&error_22"
+echo "cm_slope_mv_per_us = $&slope_11"
+echo "cm_slope_mv_per_us = $&slope_21"
+echo "cm_slope_mv_per_us = $&slope_12"
+echo "cm_slope_mv_per_us = $&slope_22"
+echo "cm_offset_mv = $&offset_11"
+echo "cm_offset_mv = $&offset_21"
+echo "cm_offset_mv = $&offset_12"
+echo "cm_offset_mv = $&offset_22"
+echo "vcm_held_mv = $&held_1"
+echo "vcm_held_mv = $&held_2"
+echo "vcm_creep_mv = $&creep_ready_1"
+echo "vcm_creep_mv = $&creep_ready_2"
 echo "supply_ma = $&running_ma"
 echo "cm_v1_v = $&cm1_settled_1"
 echo "code_step_cm_mv = $&excursion_1"

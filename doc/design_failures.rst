@@ -71,3 +71,120 @@ VCM step at the end of HOLD
     The precharge divider's switches overlapped when HOLD fell and moved VCM
     by 35 to 40 mV. A separate NOR now drives the bottom switch, which leaves
     4 mV.
+
+Open-loop OTA fixtures under mismatch
+    The first mismatch run of ``ota_ac`` read DC gains of 15 to 59 dB and
+    CM errors up to 412 mV, because each loaded OTA ran open loop and its
+    input offset, times 90 dB, railed the outputs. The load copies in
+    ``ota_ac`` and ``ota_gain`` are now driven through series capacitors and
+    closed at DC alone by inductors from each output to the opposite input,
+    which leaves the gain at 10 Hz unchanged at tt (90.7 dB).
+
+OTA start-up on its real bias load
+    Loaded with the four OTAs instead of four diodes, ``bias_startup`` read
+    the OTAs' supply currents settling in 143 ns at tt and 253 to 357 ns at
+    slow_cold, against 69 ns for the bias alone. The bias was not the slow
+    part. A chain of reference nodes slewed one after another, each fed by
+    one 2.5 uA unit: the IB node with about 200 um2 of L = 1 gate, then
+    nbias, then each booster's bias diode (about 60 um2), then booster_p's
+    source bias. The booster references now take four units, booster_n's
+    sinks mirror the core's nbias directly, the nbias branch runs at twice
+    IB, and every IB mirror is 0.5 um long at half its width, which leaves
+    a quarter of the gate on the IB node. slow_cold now reads 65 to 71 ns in
+    the high range and up to 138 ns (ENABLE high during the ramp, low range).
+    Booster mirrors at L = 0.5 were tried as well and rejected: under
+    mismatch they gave 824 mV of CM error and 67.8 dB of gain.
+
+Booster CM sense saturated
+    booster_n's CM control sat at its end at every corner: foldp was 140 mV
+    above nref at tt and the sense pair carried 5 to 14 % of its tail,
+    because the 4.5-unit folding sinks left no range one way. Under mismatch
+    ncas_g railed and the OTA gain fell to 18 dB in the low range, and at
+    slow_cold in the low range the extraction read 75.9 dB. booster_p was
+    saturated the other way. The sinks are now six units (booster_n) and the
+    sources 5.5 units (booster_p), the sense pairs are twice as wide, and
+    booster_n's sense tail is five units, so each sense pair sits between
+    0.45 and 0.75 of its range. Eight mismatch samples keep 84 dB or more.
+
+HOLD lifting the reference strings
+    The bias adds 10 uA to IB while HOLD is high, which in the low range put
+    nref and pref near 1 V and railed both boosters. HOLD now shorts the long
+    part of each reference string, as RANGE does.
+
+nref starving the fast_hot sinks
+    Once booster_n held foldp at nref, 0.2 V left the folding sinks near
+    triode at fast_hot. nref is now 0.26 V.
+
+booster_n margin after the sense fix
+    With its sense pair active, booster_n's differential loop in ota_q fell
+    to 45 deg at tt. The compensation MIM is now 4.2 um instead of 3 um.
+
+Drawn CMFB out of step with its schematic
+    The CMFB region of the drawing still held the first-cut CMFB after the
+    offset fix, so LVS failed and every bench that read the extraction lost
+    its net names. The region now follows the schematic device for device.
+
+Q raised by the drawn OTA
+    On the extraction, Q at code 0 in the high range read 6.26 at tt and 6.64
+    at fast_hot (schematic 5.4 and 5.6), and f0 at code 0 fell to 23.65 MHz
+    at tt. The drawing adds about 0.9 deg of lag per integrator at 25 MHz
+    and about 0.13 pF to each node. The neutralisation MIM is now 54 fF
+    (lead Cn/C at f0 in either range) and the fixed MIM on each node is
+    smaller by about 0.19 pF, which gives Q 5.18 to 5.67 and f0 25.77 MHz at
+    tt on the extraction.
+
+CMFB margin on the extraction
+    The V1 node loop read 53.5 deg at fast_hot on the extraction (63.6 on the
+    schematic), because the CM sinks sit far from the CMFB and the long
+    cm_ctrl wire adds to 28 um2 of L = 1 sink and diode gate. The CM sinks
+    and the CTRL diodes are now 0.5 um long at half their width, which
+    leaves a quarter of the gate, and the loop keeps 60 deg or more at every
+    corner. Before that, the averaging bypass MIMs were raised from 4 to
+    6 um, which gave 2 deg in the high range, while 8 um cost 2 deg in the
+    low range and was dropped.
+
+Coarse and narrow f0 sweeps
+    ``biquad_ac`` was tried with a coarse sweep and a narrow one per code.
+    The figures agreed to 0.001 % but the run took as long, because each
+    code's operating point (771 Newton iterations, about 2.4 s) costs more
+    than its 170-point sweep (0.2 s). The direct Newton solve never
+    converges on the biquad, so ``biquad_ac`` now skips it (``noopiter``)
+    and goes straight to gmin stepping, which halves every operating point.
+
+CMFB error pair with half its gain
+    The error pair had a diode on one drain and VDD on the other, and CTRL
+    took one side's current through a 1:3 mirror, so the CM loop corrected
+    with about 0.09 mA/V a side against the 1 to 2 uA that the OTA's own
+    mirrors leave unbalanced. Nodes settled 24 to 45 mV above VCM. Both
+    drains now see matched diodes, CTRL takes twice the error current less a
+    fixed sink (XMNS), which gives the full gm of the pair, and the sense
+    mirrors are 0.35 um long to keep their pole above the loop crossing.
+    Attempts that failed: a pair of w = 8 with l = 1 mirrors (30.5 deg at
+    fast_hot), extra gain through an RC low-pass (52 to 62 deg, and a lag
+    on the IB step at the fall of HOLD), a self-cascode CTRL diode (20 %
+    less spread), a degenerated XMNS (8 mV instead of 10 mV of spread).
+
+CMFB biased last at wake
+    The CMFB followers were biased through L = 1 devices from BIASP, which
+    came up only near the fall of HOLD at slow_cold, so the held OTAs
+    pushed their CM current into VCM through the HOLD switches. The follower
+    sources and their diode are now w = 2, l = 0.5. An l = 2 tail diode
+    tried for matching made BIASN take about 100 ns and was dropped.
+
+VCM loaded by the parked plates
+    The off plates of both arrays were parked on VCM, so at code 0 the
+    95 kohm divider carried 12 to 14 pF (1.3 us). The plates now park on a
+    net of their own, held to VCM through a switch while HOLD is high and
+    fed by its own divider, and the VCM divider is 25 kohm, which brings
+    back the switch charge at the fall of HOLD in about 50 ns.
+
+Array gate drivers leaking in sleep
+    The minimum-length gate drivers of both arrays drew about 1.5 uA in
+    sleep at fast_hot. Every driver is 0.5 um long now, as in the bias, and
+    sleep reads 0.59 uA at fast_hot.
+
+HOLD bias current removed or shortened
+    Removing the extra IB current during HOLD left the OTAs unbiased when
+    HOLD fell and the node CM ran to 0.98 V at slow_cold. A 45 ns kick from
+    EN instead gave a larger excursion (0.85 V against 0.78 V). The extra
+    current is kept for the whole HOLD slot.

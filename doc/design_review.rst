@@ -90,7 +90,8 @@ transistor cut at tt; corners are open where the table says so.
      - With Cu/C0 = 0.055 the largest step reaches 5.85 % before mismatch.
      - moderate
      - Cu/C0 = 0.052 at tt.
-     - ``biquad_ac`` step rows with mismatch. Met at tt, slow_cold and fast_hot: the V1 node loop keeps 73 deg or more, G1 and GQ alone peak near 43 dB with 88 deg.0
+     - ``biquad_ac`` step rows with mismatch. Met: largest step 5.53 % at
+       slow_cold on the drawn OTA.
    * - S1
      - Wake-up run only at code 0, where the CMFB settles fastest; at code 31
        the node time constant is 2.6 times longer.
@@ -107,3 +108,91 @@ transistor cut at tt; corners are open where the table says so.
        sleep.
      - ``system_high``, ``system_low`` second sleep and wake values.
        Met: sleep after the burst reads 0.30 uA at tt, 1.94 uA at fast_hot, and the short-sleep wake reaches READY in 290 ns.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read again, netlist by netlist, with its
+benches rerun under the sign-off set-up. Each finding below has its fix at the
+cause and the run that shows it. Figures are from the drawn OTA's extraction
+with the other blocks on the schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R1
+     - The booster and CMFB loop benches simulated copies cut from
+       spice/ota.spice, so they would read the schematic after the OTA was
+       drawn.
+     - serious
+     - ``booster_loop`` and ``cmfb_loop`` are command benches that cut the
+       loop in the netlist that sign-off supplies (scripts/cut_loop.tcl),
+       moving the gates that the loop amplifier drives onto a probe net,
+       found by their connections. Tested on a hierarchical and a flat case.
+     - ``booster_loop``, ``cmfb_loop`` read the extracted ota (ota_q stays a
+       schematic, so the table reads "on the schematic" for the mixed
+       netlist). Met: booster loops 55 deg or more, CMFB node loops 60 deg or
+       more at every corner.
+   * - R2
+     - Wake CM at slow_cold: VCM pushed by the held OTAs, nodes settling
+       20 to 45 mV above VCM (CMFB with half its gain and an unbalanced
+       error pair), the settled window taken while the CM still moved.
+     - serious
+     - Matched diodes on both drains of the error pair, CTRL takes twice the
+       error current less a fixed sink, CMFB bias devices light enough to be
+       up before HOLD falls. The system benches print the settled window's
+       slope, the node CM against VCM and VCM at READY.
+     - ``system_high``, ``system_low``; project rows wake_*_cm_tight,
+       cm_settled_flat_*, node_cm_offset_*, vcm_creep_*. See the results
+       table in the README; the node offset misses its 10 mV goal at two
+       corners and stays in signoff/pending.
+   * - R3
+     - Sleep had 3 % margin (1.94 uA at fast_hot), from minimum-length
+       array gate drivers.
+     - moderate
+     - Every device that stands off with VDD across it in sleep is 0.5 um
+       long (array drivers, OTA control inverters).
+     - ``system_*`` sleep rows and the project's 1 uA goal.
+   * - R4
+     - ``bias_startup`` loaded the bias with four diodes, far lighter than
+       the OTAs' IB inputs.
+     - moderate
+     - The bench loads the bias with the four OTAs wired as in the biquad.
+       Their start-up was then found slow (a chain of single-unit reference
+       nodes), fixed in the OTA and boosters.
+     - ``bias_startup``: 138 ns worst (slow_cold, ENABLE high during the
+       ramp, low range) against 150 ns. The project's 50 ns goal reads
+       71 ns at slow_cold and stays in signoff/pending.
+   * - R5
+     - CI time near its aim before the drawn OTA was added.
+     - moderate
+     - The cap_array fault moved to a ``cap_array_ac`` row of bit weights
+       that runs in seconds. A coarse and narrow f0 sweep was tried and gave
+       no gain, since each code's operating point costs more than its sweep;
+       ``biquad_ac`` skips the direct Newton solve instead, which halves
+       every operating point.
+     - The closing figures of the CI run.
+   * - R6
+     - The gate netlist is written by hand from the synthesised netlist.
+     - minor
+     - Comes with the OpenROAD flow, which is not built yet.
+     - signoff/pending (sequencer_flow).
+   * - R7
+     - At code 0 VCM carried every parked plate (12 to 14 pF behind 95 kohm).
+     - serious
+     - The plates park on a net of their own, tied to VCM during HOLD, and
+       the VCM divider is 25 kohm.
+     - ``system_*`` vcm_creep rows, both wakes (code 0 and code 31).
+   * - R8
+     - A settle time read from device currents cannot be probed in a flat
+       extraction.
+     - moderate
+     - Each OTA has its own supply source in ``bias_startup`` and the 5 %
+       band is held on that current.
+     - ``bias_startup`` on the extracted ota.

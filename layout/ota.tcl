@@ -176,24 +176,26 @@ proc devices {} {
     mos 0 XMIH1 pfet_01v8 1 0.5 1 HOLDB HOLD VDD VDD
 
     # BIAS
-    mos 1 XMIB pfet_01v8 16 1 4 IB IB VDD VDD
+    mos 1 XMIB pfet_01v8 8 0.5 4 IB IB VDD VDD
     mos 1 XMIBU pfet_01v8 1 0.15 1 IB EN VDD VDD
-    mos 1 XMPN pfet_01v8 8 1 2 nbias IB VDD VDD
-    mos 1 XMRN pfet_01v8 4 1 1 nref IB VDD VDD
-    mos 1 XMBP pfet_01v8 4 1 1 boostp_bias IB VDD VDD
-    mos 1 XMCB2 pfet_01v8 4 1 1 cmfb_biasn IB VDD VDD
+    mos 1 XMPN pfet_01v8 16 0.5 8 nbias IB VDD VDD
+    mos 1 XMRN pfet_01v8 2 0.5 1 nref IB VDD VDD
+    mos 1 XMBP pfet_01v8 8 0.5 4 boostp_bias IB VDD VDD
+    mos 1 XMCB2 pfet_01v8 2 0.5 1 cmfb_biasn IB VDD VDD
     mos 1 XMRPS pfet_01v8 1 0.15 1 pmid RANGEB VDD VDD
-    mos 0 XMNBA nfet_01v8 2 1 1 nbias nbias VSS VSS
-    mos 0 XMNBB nfet_01v8 2 1 1 nbias nbias VSS VSS
+    mos 1 XMRPH pfet_01v8 1 0.15 1 pmid HOLDB VDD VDD
+    mos 0 XMNBA nfet_01v8 8 1 4 nbias nbias VSS VSS
+    mos 0 XMNBB nfet_01v8 8 1 4 nbias nbias VSS VSS
     mos 0 XMNBP nfet_01v8 0.5 0.15 1 nbias ENB VSS VSS
-    mos 0 XMBN nfet_01v8 2 1 1 boostn_bias nbias VSS VSS
+    mos 0 XMBN nfet_01v8 16 1 8 boostn_bias nbias VSS VSS
     mos 0 XMCB1 nfet_01v8 2 1 1 cmfb_biasp nbias VSS VSS
     mos 0 XMRPA nfet_01v8 2 1 1 pref nbias VSS VSS
     mos 0 XMRPB nfet_01v8 2 1 1 pref nbias VSS VSS
     mos 0 XMRNS nfet_01v8 1 0.15 1 nref RANGE nmid VSS
+    mos 0 XMRNH nfet_01v8 1 0.15 1 nref HOLD nmid VSS
 
     # TAIL AND SEGMENT SWITCHES
-    mos 1 XMT pfet_01v8 80 1 20 tail IB VDD VDD
+    mos 1 XMT pfet_01v8 40 0.5 20 tail IB VDD VDD
     mos 0 XMS0 pfet_01v8 4 0.15 1 source0 VSS tail VDD
     mos 0 XMS1 pfet_01v8 4 0.15 1 source1 RANGEB tail VDD
     mos 0 XMS2 pfet_01v8 4 0.15 1 source2 RANGEB tail VDD
@@ -214,24 +216,24 @@ proc devices {} {
     mos 1 XMP3 pfet_01v8_lvt 8 0.35 1 foldn INP source3 source3
     mos 1 XMN3 pfet_01v8_lvt 8 0.35 1 foldp INN source3 source3
     dummy 1 pfet_01v8_lvt 8 0.35 VDD
-    mim XCNP 3.5 INP foldp
-    mim XCNN 3.5 INN foldn
+    mim XCNP 5.2 INP foldp
+    mim XCNN 5.2 INN foldn
     align
 
     # FOLDING SINKS AND CM SINKS
     # The CM sinks are being resized with the CMFB, so their sizes are kept here.
-    set cm_sink_w 12
+    set cm_sink_w 6
     set cm_sink_nf 6
-    mos 0 XMCP nfet_01v8 $cm_sink_w 1 $cm_sink_nf foldp cm_ctrl VSS VSS
+    mos 0 XMCP nfet_01v8 $cm_sink_w 0.5 $cm_sink_nf foldp cm_ctrl VSS VSS
     mos 0 XMSP nfet_01v8 20 1 10 foldp nbias VSS VSS
     mos 0 XMSN nfet_01v8 20 1 10 foldn nbias VSS VSS
-    mos 0 XMCN nfet_01v8 $cm_sink_w 1 $cm_sink_nf foldn cm_ctrl VSS VSS
+    mos 0 XMCN nfet_01v8 $cm_sink_w 0.5 $cm_sink_nf foldn cm_ctrl VSS VSS
 
     # CASCODES AND PMOS SOURCES
     mos 0 XMNCP nfet_01v8 8 0.25 1 OUTP ncas_gp foldp VSS
     mos 0 XMNCN nfet_01v8 8 0.25 1 OUTN ncas_gn foldn VSS
-    mos 1 XMTP pfet_01v8 24 1 6 topp IB VDD VDD
-    mos 1 XMTN pfet_01v8 24 1 6 topn IB VDD VDD
+    mos 1 XMTP pfet_01v8 12 0.5 6 topp IB VDD VDD
+    mos 1 XMTN pfet_01v8 12 0.5 6 topn IB VDD VDD
     mos 1 XMPCP pfet_01v8_lvt 10 0.35 1 OUTP pcas_gp topp VDD
     mos 1 XMPCN pfet_01v8_lvt 10 0.35 1 OUTN pcas_gn topn VDD
 
@@ -240,26 +242,23 @@ proc devices {} {
     mos 0 bn_XM1 pfet_01v8_lvt 4 0.35 1 bn_foldp foldp bn_tail VDD
     mos 0 bn_XM2 pfet_01v8_lvt 4 0.35 1 bn_foldn foldn bn_tail VDD
     dummy 0 pfet_01v8_lvt 4 0.35 VDD
-    mos 0 bn_XMC1 pfet_01v8_lvt 2 0.35 1 bn_foldp foldp bn_ctail VDD
-    mos 0 bn_XMC3 pfet_01v8_lvt 2 0.35 1 VSS nref bn_ctail VDD
-    mos 0 bn_XMC4 pfet_01v8_lvt 2 0.35 1 VSS nref bn_ctail VDD
-    mos 0 bn_XMC2 pfet_01v8_lvt 2 0.35 1 bn_foldn foldn bn_ctail VDD
-    dummy 0 pfet_01v8_lvt 2 0.35 VDD
-    mos 0 bn_XM5 nfet_01v8_lvt 2 0.15 1 ncas_gp bn_ncb bn_foldp VSS
-    mos 0 bn_XM6 nfet_01v8_lvt 2 0.15 1 ncas_gn bn_ncb bn_foldn VSS
-    mos 0 bn_XM3 nfet_01v8 18 1 9 bn_foldp bn_nb VSS VSS
-    mos 0 bn_XM4 nfet_01v8 18 1 9 bn_foldn bn_nb VSS VSS
+    mos 0 bn_XMC1 pfet_01v8_lvt 4 0.35 1 bn_foldp foldp bn_ctail VDD
+    mos 0 bn_XMC3 pfet_01v8_lvt 4 0.35 1 VSS nref bn_ctail VDD
+    mos 0 bn_XMC4 pfet_01v8_lvt 4 0.35 1 VSS nref bn_ctail VDD
+    mos 0 bn_XMC2 pfet_01v8_lvt 4 0.35 1 bn_foldn foldn bn_ctail VDD
+    dummy 0 pfet_01v8_lvt 4 0.35 VDD
+    mos 0 bn_XM5 nfet_01v8_lvt 4 0.15 1 ncas_gp bn_ncb bn_foldp VSS
+    mos 0 bn_XM6 nfet_01v8_lvt 4 0.15 1 ncas_gn bn_ncb bn_foldn VSS
+    mos 0 bn_XM3 nfet_01v8 12 1 6 bn_foldp nbias VSS VSS
+    mos 0 bn_XM4 nfet_01v8 12 1 6 bn_foldn nbias VSS VSS
     mos 0 bn_XM7 pfet_01v8 8 1 2 ncas_gp boostn_bias VDD VDD
     mos 0 bn_XM8 pfet_01v8 8 1 2 ncas_gn boostn_bias VDD VDD
     mos 0 bn_XMT pfet_01v8 16 1 4 bn_tail boostn_bias VDD VDD
-    mos 0 bn_XMCT pfet_01v8 16 1 4 bn_ctail boostn_bias VDD VDD
-    mos 0 bn_XMB pfet_01v8 4 1 1 boostn_bias boostn_bias VDD VDD
+    mos 0 bn_XMCT pfet_01v8 20 1 5 bn_ctail boostn_bias VDD VDD
+    mos 0 bn_XMB pfet_01v8 16 1 4 boostn_bias boostn_bias VDD VDD
+    mos 0 XMBNR pfet_01v8 16 1 4 boostn_bias boostn_bias VDD VDD
     mos 0 bn_XMBU pfet_01v8 1 0.15 1 boostn_bias EN VDD VDD
-    mos 0 bn_XMSB pfet_01v8 4 1 1 bn_nb boostn_bias VDD VDD
     mos 0 bn_XMNB pfet_01v8 4 1 1 bn_ncb boostn_bias VDD VDD
-    mos 0 bn_XMSDA nfet_01v8 2 1 1 bn_nb bn_nb VSS VSS
-    mos 0 bn_XMSDB nfet_01v8 2 1 1 bn_nb bn_nb VSS VSS
-    mos 0 bn_XMSP nfet_01v8 0.5 0.15 1 bn_nb ENB VSS VSS
     mos 0 bn_XMND nfet_01v8 0.5 2 1 bn_ncb bn_ncb VSS VSS
     mos 0 bn_XMNP nfet_01v8 0.5 0.15 1 bn_ncb ENB VSS VSS
 
@@ -268,31 +267,31 @@ proc devices {} {
     mos 1 bp_XM1 nfet_01v8_lvt 4 0.15 1 bp_foldp topp bp_tail VSS
     mos 1 bp_XM2 nfet_01v8_lvt 4 0.15 1 bp_foldn topn bp_tail VSS
     dummy 1 nfet_01v8_lvt 4 0.15 VSS
-    mos 1 bp_XMC1 nfet_01v8_lvt 2 0.15 1 bp_foldp topp bp_ctail VSS
-    mos 1 bp_XMC3 nfet_01v8_lvt 2 0.15 1 VDD pref bp_ctail VSS
-    mos 1 bp_XMC4 nfet_01v8_lvt 2 0.15 1 VDD pref bp_ctail VSS
-    mos 1 bp_XMC2 nfet_01v8_lvt 2 0.15 1 bp_foldn topn bp_ctail VSS
-    dummy 1 nfet_01v8_lvt 2 0.15 VSS
+    mos 1 bp_XMC1 nfet_01v8_lvt 4 0.15 1 bp_foldp topp bp_ctail VSS
+    mos 1 bp_XMC3 nfet_01v8_lvt 4 0.15 1 VDD pref bp_ctail VSS
+    mos 1 bp_XMC4 nfet_01v8_lvt 4 0.15 1 VDD pref bp_ctail VSS
+    mos 1 bp_XMC2 nfet_01v8_lvt 4 0.15 1 bp_foldn topn bp_ctail VSS
+    dummy 1 nfet_01v8_lvt 4 0.15 VSS
     mos 1 bp_XM5 pfet_01v8 4 0.15 1 pcas_gp bp_pcb bp_foldp VDD
     mos 1 bp_XM6 pfet_01v8 4 0.15 1 pcas_gn bp_pcb bp_foldn VDD
-    mos 1 bp_XM3 pfet_01v8 24 1 6 bp_foldp bp_pb VDD VDD
-    mos 1 bp_XM4 pfet_01v8 24 1 6 bp_foldn bp_pb VDD VDD
+    mos 1 bp_XM3 pfet_01v8 22 1 11 bp_foldp bp_pb VDD VDD
+    mos 1 bp_XM4 pfet_01v8 22 1 11 bp_foldn bp_pb VDD VDD
     mos 1 bp_XM7A nfet_01v8 2 1 1 pcas_gp boostp_bias VSS VSS
     mos 1 bp_XM8A nfet_01v8 2 1 1 pcas_gn boostp_bias VSS VSS
     mos 1 bp_XM8B nfet_01v8 2 1 1 pcas_gn boostp_bias VSS VSS
     mos 1 bp_XM7B nfet_01v8 2 1 1 pcas_gp boostp_bias VSS VSS
     mos 1 bp_XMT nfet_01v8 8 1 4 bp_tail boostp_bias VSS VSS
     mos 1 bp_XMCT nfet_01v8 8 1 4 bp_ctail boostp_bias VSS VSS
-    mos 1 bp_XMB nfet_01v8 2 1 1 boostp_bias boostp_bias VSS VSS
+    mos 1 bp_XMB nfet_01v8 8 1 4 boostp_bias boostp_bias VSS VSS
     mos 1 bp_XMBD nfet_01v8 0.5 0.15 1 boostp_bias ENB VSS VSS
-    mos 1 bp_XMSB nfet_01v8 2 1 1 bp_pb boostp_bias VSS VSS
+    mos 1 bp_XMSB nfet_01v8 16 1 8 bp_pb boostp_bias VSS VSS
     mos 1 bp_XMPB nfet_01v8 2 1 1 bp_pcb boostp_bias VSS VSS
-    mos 1 bp_XMSD pfet_01v8 4 1 1 bp_pb bp_pb VDD VDD
+    mos 1 bp_XMSD pfet_01v8 32 1 16 bp_pb bp_pb VDD VDD
     mos 1 bp_XMSU pfet_01v8 1 0.15 1 bp_pb EN VDD VDD
     mos 1 bp_XMPD pfet_01v8 1 1 1 bp_pcb bp_pcb VDD VDD
     mos 1 bp_XMPU pfet_01v8 1 0.15 1 bp_pcb EN VDD VDD
-    mim bn_XCOP 3 ncas_gp VSS
-    mim bn_XCON 3 ncas_gn VSS
+    mim bn_XCOP 4.2 ncas_gp VSS
+    mim bn_XCON 4.2 ncas_gn VSS
     mim bp_XCOP 5.6 pcas_gp VSS
     mim bp_XCON 5.6 pcas_gn VSS
 
@@ -303,22 +302,23 @@ proc devices {} {
     mos 0 XMHPN pfet_01v8_lvt 4 0.35 1 OUTN HOLDB VCM VDD
 
     # REFERENCE STRINGS
-    res XRN1 23.56 10 nref nmid VSS
-    res XRN0 20.32 4 nmid VSS VSS
+    res XRN1 30.3 10 nref nmid VSS
+    res XRN0 25.855 4 nmid VSS VSS
     res XRP1 24.63 8 VDD pmid VSS
     res XRP0 17.09 4 pmid pref VSS
     mim XCRN 10 nref VSS
     mim XCRP 10 pref VDD
 
     # CMFB
-    # being reworked with the CM offset fix: sizes of the averaging pair kept here
+    # XMNS sets the CM sink current at zero error and follows the schematic's size.
     set cm_res_seg 18.59  ;# l = 108
+    set cm_sink_fixed_w 2.95
     align
-    mos 1 cm_XMBP pfet_01v8 4 1 1 cmfb_biasp cmfb_biasp VDD VDD
+    mos 1 cm_XMBP pfet_01v8 2 0.5 1 cmfb_biasp cmfb_biasp VDD VDD
     mos 1 cm_XMBU pfet_01v8 1 0.15 1 cmfb_biasp EN VDD VDD
-    mos 1 cm_XMSP pfet_01v8 4 1 1 cm_followp cmfb_biasp VDD VDD
-    mos 1 cm_XMSR pfet_01v8 4 1 1 cm_replica cmfb_biasp VDD VDD
-    mos 1 cm_XMSN pfet_01v8 4 1 1 cm_follown cmfb_biasp VDD VDD
+    mos 1 cm_XMSP pfet_01v8 2 0.5 1 cm_followp cmfb_biasp VDD VDD
+    mos 1 cm_XMSR pfet_01v8 2 0.5 1 cm_replica cmfb_biasp VDD VDD
+    mos 1 cm_XMSN pfet_01v8 2 0.5 1 cm_follown cmfb_biasp VDD VDD
     dummy 1 pfet_01v8_lvt 2 0.35 VDD
     mos 1 cm_XMFP pfet_01v8_lvt 2 0.35 1 VSS OUTP cm_followp cm_followp
     mos 1 cm_XMFR pfet_01v8_lvt 2 0.35 1 VSS VCM cm_replica cm_replica
@@ -331,16 +331,18 @@ proc devices {} {
     mos 0 cm_XMT nfet_01v8 8 1 4 cm_etail cmfb_biasn VSS VSS
     dummy 0 nfet_01v8 2 0.5 VSS
     mos 0 cm_XME1 nfet_01v8 2 0.5 1 cm_sense cm_average cm_etail VSS
-    mos 0 cm_XME2 nfet_01v8 2 0.5 1 VDD cm_replica cm_etail VSS
+    mos 0 cm_XME2 nfet_01v8 2 0.5 1 cm_sense2 cm_replica cm_etail VSS
     dummy 0 nfet_01v8 2 0.5 VSS
-    mos 0 cm_XMPD pfet_01v8 8 1 2 cm_sense cm_sense VDD VDD
+    mos 0 cm_XMPD pfet_01v8 3 0.35 1 cm_sense cm_sense VDD VDD
+    mos 0 cm_XMPD2 pfet_01v8 3 0.35 1 cm_sense2 cm_sense2 VDD VDD
     mos 0 cm_XMPU pfet_01v8 1 0.15 1 cm_sense EN VDD VDD
-    mos 0 cm_XMPM pfet_01v8 8 1 2 cm_ctrl cm_sense VDD VDD
-    mos 0 cm_XMNDA nfet_01v8 2 1 1 cm_ctrl cm_ctrl VSS VSS
-    mos 0 cm_XMNDB nfet_01v8 2 1 1 cm_ctrl cm_ctrl VSS VSS
+    mos 0 cm_XMPM pfet_01v8 6 0.35 2 cm_ctrl cm_sense VDD VDD
+    mos 0 cm_XMNS nfet_01v8 $cm_sink_fixed_w 1 1 cm_ctrl cmfb_biasn VSS VSS
+    mos 0 cm_XMNDA nfet_01v8 1 0.5 1 cm_ctrl cm_ctrl VSS VSS
+    mos 0 cm_XMNDB nfet_01v8 1 0.5 1 cm_ctrl cm_ctrl VSS VSS
     mos 0 cm_XMNP nfet_01v8 0.5 0.15 1 cm_ctrl ENB VSS VSS
-    mim cm_XCP 4 cm_followp cm_average
-    mim cm_XCN 4 cm_follown cm_average
+    mim cm_XCP 6 cm_followp cm_average
+    mim cm_XCN 6 cm_follown cm_average
 }
 
 # CHANNEL

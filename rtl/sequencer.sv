@@ -1,7 +1,7 @@
 // Wake-up sequencer of basetile, clocked through one gate at the CLK pin.
 module sequencer #(
     parameter int HIGH_BIAS_CYCLES = 5,
-    parameter int HIGH_SETTLE_CYCLES = 9,
+    parameter int HIGH_SETTLE_CYCLES = 8,
     parameter int LOW_BIAS_CYCLES = 24,
     parameter int LOW_SETTLE_CYCLES = 20
 ) (

@@ -146,11 +146,12 @@ XMo4_7 IB4 ngate o4_s7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 XMo4s_7 o4_s7 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCM DIVIDER
-* three equal sections keep the 2:1 ratio exact, 100 kohm Thevenin
-XMvcm_on vcm_top en_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRvcm1 vcm_top vcm_mid VSS sky130_fd_pr__res_high_po w=0.35 l=153.1
-XRvcm2 vcm_mid VCM VSS sky130_fd_pr__res_high_po w=0.35 l=153.1
-XRvcm3 VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=153.1
+* Three equal sections keep the 2:1 ratio exact. At 25 kohm Thevenin VCM recovers from the
+* HOLD edge with a time constant of about 50 ns, well inside the settle slot, for 16 uA.
+XMvcm_on vcm_top en_b VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRvcm1 vcm_top vcm_mid VSS sky130_fd_pr__res_high_po w=0.35 l=40.4
+XRvcm2 vcm_mid VCM VSS sky130_fd_pr__res_high_po w=0.35 l=40.4
+XRvcm3 VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40.4
 
 * PRECHARGE DIVIDER
 * about 1 mA and 400 ohm Thevenin, only while HOLD and EN are high

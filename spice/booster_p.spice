@@ -2,7 +2,8 @@
 * OUTP falls when INP rises, so each output closes the loop around its own cascode
 
 * BIAS
-XMB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The reference takes four units so that BIAS slews within the HOLD slot.
+XMB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMBD BIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT PAIR
@@ -14,19 +15,21 @@ XM2 foldn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 * The sense pair steals folding current against REF, so the output common mode moves the
 * cascode gates until the cascode sources sit at REF.
 XMCT ctail BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMC1 foldp INP ctail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 foldn INN ctail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC1 foldp INP ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 foldn INN ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FOLDING SOURCES
-* Six units where the sum asks for five: the sources lose current at their low drain voltage, and
-* five left the sense pair starved (topp 0.12 V under REF at ss, -40 C).
-XMSB pb BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSD pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5.5 units where the pair, the loads and the sense pair ask for 2 + 2 + 1. The sources lose
+* current at their low drain voltage, and 5.5 keeps the sense pair between 0.55 and 0.66 of its
+* range at every corner (six units saturated it and left topp 0.1 V above REF).
+* The pb reference runs at eight units so that pb slews within the HOLD slot.
+XMSB pb BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMSD pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XMSU pb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3 foldp pb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XM4 foldn pb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XM3 foldp pb VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XM4 foldn pb VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 
 * CASCODES
 XM5 OUTP pcb foldp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,35 +1,36 @@
-.subckt cap_array VDD VSS P N VCM CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt cap_array VDD VSS P N PARK CODE4 CODE3 CODE2 CODE1 CODE0
 
 * GATE DRIVERS
-XMdn0a code0_b CODE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdp0a code0_b CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn0b code0_on code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp0b code0_on code0_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdn1a code1_b CODE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdp1a code1_b CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn1b code1_on code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp1b code1_on code1_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdn2a code2_b CODE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdp2a code2_b CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn2b code2_on code2_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp2b code2_on code2_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdn3a code3_b CODE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdp3a code3_b CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn3b code3_on code3_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp3b code3_on code3_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdn4a code4_b CODE4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdp4a code4_b CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn4b code4_on code4_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp4b code4_on code4_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=0.5 throughout, because one device of each inverter stands off the full supply in sleep
+XMdn0a code0_b CODE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdp0a code0_b CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn0b code0_on code0_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp0b code0_on code0_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdn1a code1_b CODE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdp1a code1_b CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn1b code1_on code1_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp1b code1_on code1_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdn2a code2_b CODE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdp2a code2_b CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn2b code2_on code2_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp2b code2_on code2_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdn3a code3_b CODE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdp3a code3_b CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn3b code3_on code3_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp3b code3_on code3_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdn4a code4_b CODE4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdp4a code4_b CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn4b code4_on code4_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp4b code4_on code4_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * P SIDE
 * bit 0
-XMkp0 top_p0 code0_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkp0 top_p0 code0_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsp0n_0 P code0_on top_p0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsp0p_0 P code0_b top_p0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp0_0 top_p0 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 1
-XMkp1 top_p1 code1_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkp1 top_p1 code1_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsp1n_0 P code1_on top_p1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsp1p_0 P code1_b top_p1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp1_0 top_p1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
@@ -37,7 +38,7 @@ XMsp1n_1 P code1_on top_p1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as
 XMsp1p_1 P code1_b top_p1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp1_1 top_p1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 2
-XMkp2 top_p2 code2_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkp2 top_p2 code2_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsp2n_0 P code2_on top_p2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsp2p_0 P code2_b top_p2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp2_0 top_p2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
@@ -51,7 +52,7 @@ XMsp2n_3 P code2_on top_p2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as
 XMsp2p_3 P code2_b top_p2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp2_3 top_p2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 3
-XMkp3 top_p3 code3_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkp3 top_p3 code3_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsp3n_0 P code3_on top_p3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsp3p_0 P code3_b top_p3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp3_0 top_p3 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
@@ -77,7 +78,7 @@ XMsp3n_7 P code3_on top_p3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as
 XMsp3p_7 P code3_b top_p3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp3_7 top_p3 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 4
-XMkp4 top_p4 code4_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkp4 top_p4 code4_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsp4n_0 P code4_on top_p4 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsp4p_0 P code4_b top_p4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCp4_0 top_p4 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
@@ -129,12 +130,12 @@ XCp4_15 top_p4 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 
 * N SIDE
 * bit 0
-XMkn0 top_n0 code0_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkn0 top_n0 code0_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsn0n_0 N code0_on top_n0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsn0p_0 N code0_b top_n0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn0_0 top_n0 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 1
-XMkn1 top_n1 code1_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkn1 top_n1 code1_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsn1n_0 N code1_on top_n1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsn1p_0 N code1_b top_n1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn1_0 top_n1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
@@ -142,7 +143,7 @@ XMsn1n_1 N code1_on top_n1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as
 XMsn1p_1 N code1_b top_n1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn1_1 top_n1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 2
-XMkn2 top_n2 code2_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkn2 top_n2 code2_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsn2n_0 N code2_on top_n2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsn2p_0 N code2_b top_n2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn2_0 top_n2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
@@ -156,7 +157,7 @@ XMsn2n_3 N code2_on top_n2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as
 XMsn2p_3 N code2_b top_n2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn2_3 top_n2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 3
-XMkn3 top_n3 code3_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkn3 top_n3 code3_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsn3n_0 N code3_on top_n3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsn3p_0 N code3_b top_n3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn3_0 top_n3 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
@@ -182,7 +183,7 @@ XMsn3n_7 N code3_on top_n3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as
 XMsn3p_7 N code3_b top_n3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn3_7 top_n3 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82
 * bit 4
-XMkn4 top_n4 code4_b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkn4 top_n4 code4_b PARK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsn4n_0 N code4_on top_n4 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMsn4p_0 N code4_b top_n4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCn4_0 top_n4 VSS sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82

@@ -1,28 +1,29 @@
 .subckt ota_q VDD VSS INP INN OUTP OUTN IB VCM RANGE HOLD EN
 
 * CONTROL INVERTERS
-XMIE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMIR1 RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIR2 RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMIH1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIH2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIR1 RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIR2 RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIH1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIH2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIAS INPUT
-* pfet_01v8 unit is w=4 l=1 at an eighth of IB
-XMIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* pfet_01v8 unit is w=2 l=0.5 at an eighth of IB. Short units keep the IB node light.
+XMIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMIBU IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS BIAS
-* nfet_01v8 unit is w=2 l=1 at an eighth of IB
-XMPN nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMNBA nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNBB nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nfet_01v8 unit is w=2 l=1 at an eighth of IB. The branch runs at IB so that nbias slews
+* within the HOLD slot.
+XMPN nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMNBA nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMNBB nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMNBP nbias ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT PAIR TAIL
 * One tail feeds the segments that are switched in, so the low range keeps the current density.
-XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * INPUT PAIR, SEGMENT 0
 XMS0 source0 VSS tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,10 +44,10 @@ XMN3 foldp INN source3 source3 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522
 * FOLDING SINKS
 XMSP foldp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMSN foldn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMCPA foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCPB foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCNA foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCNB foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPA foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCPB foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCNA foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCNB foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS CASCODES
 XMNCP OUTP ncas_gp foldp VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -57,31 +58,38 @@ XMPCP OUTP pcas_gp topp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.
 XMPCN OUTN pcas_gn topn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS SOURCES
-XMTP topp IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMTN topn IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMTP topp IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMTN topn IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * CASCODE SOURCE REFERENCES
 * The drops are a bias current times res_high_po, so they hold across corners under the
-* constant-gm bias. RANGE shorts part of each string to keep the drop when IB falls by 4.
-XMRN nref IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRN1 nref nmid VSS sky130_fd_pr__res_high_po w=0.35 l=232.6
-XRN0 nmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=77.5
+* constant-gm bias. RANGE shorts part of each string to keep the drop when IB falls by 4, and
+* so does HOLD, because the bias adds 10 uA to IB while HOLD is high. Without it the low-range
+* strings sat near 1 V during HOLD, railed both boosters and took 300 ns to settle (ss, -40 C).
+* nref is 0.26 V at tt: at 0.2 V the folding sinks neared triode at fast_hot and the excess
+* phase doubled.
+XMRN nref IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRN1 nref nmid VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRN0 nmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMRNS nref RANGE nmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNH nref HOLD nmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRN nref VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMRP pref nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XRP1 VDD pmid VSS sky130_fd_pr__res_high_po w=0.35 l=193.8
 XRP0 pmid pref VSS sky130_fd_pr__res_high_po w=0.35 l=64.6
 XMRPS pmid RANGEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRPH pmid HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRP pref VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * BOOSTER AND CMFB BIAS CURRENTS
-XMBN boostn_bias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBP boostp_bias IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The booster references run at four booster units to slew within the HOLD slot.
+XMBN boostn_bias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMBP boostp_bias IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMCB1 cmfb_biasp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCB2 cmfb_biasn IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB2 cmfb_biasn IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BOOSTERS AND CMFB
-Xbn VDD VSS foldp foldn ncas_gp ncas_gn nref boostn_bias EN ENB booster_n
+Xbn VDD VSS foldp foldn ncas_gp ncas_gn nref boostn_bias nbias EN ENB booster_n
 Xbp VDD VSS topp topn pcas_gp pcas_gn pref boostp_bias EN ENB booster_p
 Xcm VDD VSS OUTP OUTN VCM cm_ctrl cmfb_biasp cmfb_biasn EN ENB cmfb
 
