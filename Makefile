@@ -35,7 +35,7 @@ CROSSING_CORNERS := ss_cold_1v98,ff_hot_1v62,ss_rc_low,ff_rc_high
 MISMATCH_BENCHES := ota_ac booster_loop system_high system_low
 
 crossings: netlists layout
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(BUILD)/sweeps/crossings > $(BUILD)/sweeps_crossings.log 2>&1; status=$$?; \
 	tclsh scripts/sweep_table.tcl $(BUILD)/sweeps/crossings/spec "Crossing figures" > doc/crossing_figures.rst && \
 	exit $$status
