@@ -7,8 +7,9 @@ corner, the sequencer's orderings, the CPU time of the longest run). Each
 finding below is a case that failed on the plan, the change it caused, and the
 run that shows it closed. A second reading of the plan added S1 and S2.
 
-Status names the run that covers the finding and what it showed on the first
-transistor cut at tt; corners are open where the table says so.
+Status names the run that covers the finding and what the whole sign-off run
+showed at tt, slow_cold and fast_hot, with the drawn OTA's extraction in every
+bench that holds an ``ota``.
 
 .. list-table::
    :header-rows: 1
@@ -28,15 +29,18 @@ transistor cut at tt; corners are open where the table says so.
        their operating point, and forms the V1 node loop as the sum of the
        three return ratios. The V2 loop has G2 alone.
      - ``cmfb_loop``: rows on the V1 and V2 node loops, each OTA's loop
-       printed alone (``*_alone_peak_db``). Met at tt, slow_cold and fast_hot: the V1 node loop keeps 73 deg or more, G1 and GQ alone peak near 43 dB with 88 deg.
+       printed alone (``*_alone_peak_db``). Met at tt, slow_cold and
+       fast_hot: the node loops keep 60.2 deg or more, G1 and GQ alone keep
+       about 87 deg.
    * - F2
      - Overdrives follow 1/(mu R) under the constant-gm bias, so an NMOS stack
        of 0.4 V at tt needs 0.6 V at fast_hot and leaves the cascode in
        triode at ff, 1.62 V, 85 C with VCM at 0.54 V.
      - serious
      - NMOS sink plus cascode at most 0.3 V at tt.
-     - ``ota_ac`` at every corner (``ota_dc_gain`` rows). The crossing runs
-       are not done yet and are listed in ``signoff/pending``. DC gain at least 77 dB at every corner and at ff, 1.62 V, 85 C.
+     - ``ota_ac`` at every corner (``ota_dc_gain`` rows) and ``make
+       crossings`` (doc/crossings.rst). Met: DC gain 83.3 dB or more at
+       every corner on the drawn OTA.
    * - F3
      - A model that reads only the array capacitors predicts f0 25 % high at
        code 0.
@@ -51,14 +55,16 @@ transistor cut at tt; corners are open where the table says so.
      - Each booster holds its inputs (the cascode sources) at a replica
        reference through its own CM loop.
      - ``booster_loop`` prints every differential and CM booster loop.
-       Every loop crosses 0 dB with at least 55 deg at the three corners and at ff, 1.62 V, 85 C.
+       Every loop crosses 0 dB with at least 54.0 deg at the three corners
+       on the drawn OTA; booster CM sense centred in its range (design
+       failure "Booster CM sense saturated").
    * - F5
      - Flip-flops that see CLK in sleep draw about 3.3 uA at 50 MHz.
      - serious
      - CLK is gated at the pin by one and2 with the raw ENABLE, every
        flip-flop sits behind it in reset, no synchroniser.
      - ``system_high``, ``system_low`` sleep rows with CLK running.
-       Met: 1.94 uA worst at fast_hot with CLK running.
+       Met: 0.67 uA worst at fast_hot with CLK running.
    * - F6
      - ENABLE high while VDD ramps leaves the sequencer unreset.
      - serious
@@ -78,7 +84,10 @@ transistor cut at tt; corners are open where the table says so.
      - moderate
      - The bias is held to 50 ns at slow_cold in the high range as the
        project's own goal, and the counts come from slow-corner runs.
-     - ``bias_startup`` prints every start-up case. Met: 68.8 ns worst at slow_cold (ENABLE high during the ramp); 27 ns with ENABLE after the ramp.
+     - ``bias_startup`` prints every start-up case, read from the four
+       OTAs' supply currents. Met: 139.4 ns worst at slow_cold (ENABLE high
+       during the ramp, low range). The 50 ns goal is missed (83.7 ns,
+       signoff/pending).
    * - F9
      - A fixed lead time constant gives a quarter of the lead in the low
        range, so Q rises to 6.7 at fast_hot.
@@ -98,7 +107,8 @@ transistor cut at tt; corners are open where the table says so.
      - serious
      - The system benches wake at code 0 after the supply ramp and at code
        31 after a short sleep, both printed under the wake and CM rows.
-     - ``system_high``, ``system_low``. Met at tt and fast_hot; at slow_cold the code-31 wake in the high range misses (see signoff/pending).
+     - ``system_high``, ``system_low``. Met at every corner: CM at READY
+       1.90 mV worst (slow_cold).
    * - S2
      - Sleep after a burst is never simulated, and the OTAs had no
        power-down input, so isolated mirror gates keep their charge.
@@ -107,7 +117,8 @@ transistor cut at tt; corners are open where the table says so.
        The system benches sleep again after the burst and wake after a short
        sleep.
      - ``system_high``, ``system_low`` second sleep and wake values.
-       Met: sleep after the burst reads 0.30 uA at tt, 1.94 uA at fast_hot, and the short-sleep wake reaches READY in 290 ns.
+       Met: sleep after the burst reads 0.62 to 0.67 uA at fast_hot, and the
+       short-sleep wake reaches READY in 271 ns.
 
 Review of the first transistor cut
 ----------------------------------
@@ -137,8 +148,8 @@ with the other blocks on the schematic, unless the row says otherwise.
        found by their connections. Tested on a hierarchical and a flat case.
      - ``booster_loop``, ``cmfb_loop`` read the extracted ota (ota_q stays a
        schematic, so the table reads "on the schematic" for the mixed
-       netlist). Met: booster loops 55 deg or more, CMFB node loops 60 deg or
-       more at every corner.
+       netlist). Met: booster loops 54.0 deg or more, CMFB node loops
+       60.2 deg or more at every corner.
    * - R2
      - Wake CM at slow_cold: VCM pushed by the held OTAs, nodes settling
        20 to 45 mV above VCM (CMFB with half its gain and an unbalanced
@@ -149,16 +160,18 @@ with the other blocks on the schematic, unless the row says otherwise.
        up before HOLD falls. The system benches print the settled window's
        slope, the node CM against VCM and VCM at READY.
      - ``system_high``, ``system_low``; project rows wake_*_cm_tight,
-       cm_settled_flat_*, node_cm_offset_*, vcm_creep_*. See the results
-       table in the README; the node offset misses its 10 mV goal at two
-       corners and stays in signoff/pending.
+       cm_settled_flat_*, node_cm_offset_*, vcm_creep_*. Met: CM at READY
+       1.90 mV worst (slow_cold), slope under 10 mV/us. Missed: the settled
+       node CM lies up to 18.2 mV from VCM (slow_cold high range, fast_hot
+       low range), listed in signoff/pending.
    * - R3
      - Sleep had 3 % margin (1.94 uA at fast_hot), from minimum-length
        array gate drivers.
      - moderate
      - Every device that stands off with VDD across it in sleep is 0.5 um
        long (array drivers, OTA control inverters).
-     - ``system_*`` sleep rows and the project's 1 uA goal.
+     - ``system_*`` sleep rows and the project's 1 uA goal. Met: 0.67 uA
+       worst at fast_hot.
    * - R4
      - ``bias_startup`` loaded the bias with four diodes, far lighter than
        the OTAs' IB inputs.
@@ -166,9 +179,9 @@ with the other blocks on the schematic, unless the row says otherwise.
      - The bench loads the bias with the four OTAs wired as in the biquad.
        Their start-up was then found slow (a chain of single-unit reference
        nodes), fixed in the OTA and boosters.
-     - ``bias_startup``: 138 ns worst (slow_cold, ENABLE high during the
+     - ``bias_startup``: 139.4 ns worst (slow_cold, ENABLE high during the
        ramp, low range) against 150 ns. The project's 50 ns goal reads
-       71 ns at slow_cold and stays in signoff/pending.
+       83.7 ns at slow_cold and stays in signoff/pending.
    * - R5
      - CI time near its aim before the drawn OTA was added.
      - moderate
@@ -188,7 +201,8 @@ with the other blocks on the schematic, unless the row says otherwise.
      - serious
      - The plates park on a net of their own, tied to VCM during HOLD, and
        the VCM divider is 25 kohm.
-     - ``system_*`` vcm_creep rows, both wakes (code 0 and code 31).
+     - ``system_*`` vcm_creep rows, both wakes (code 0 and code 31). Met:
+       0.23 mV worst.
    * - R8
      - A settle time read from device currents cannot be probed in a flat
        extraction.
