@@ -9,6 +9,11 @@
 .include spice/basetile.spice
 .include build/sequencer/sequencer.spice
 
+* INTEGRATION
+* The trapezoidal rule rang on the sequencer's latch nodes at the long steps of the low-range
+* deck and flipped counter bits in some mismatch samples, so both decks integrate with Gear.
+.option method=gear
+
 * SUPPLIES
 * VDD ramps from 0 V with ENABLE low; the drivers follow the same ramp.
 VDD vdd 0 pwl(0 0 {t_ramp} {vdd})

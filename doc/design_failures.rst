@@ -188,3 +188,35 @@ HOLD bias current removed or shortened
     HOLD fell and the node CM ran to 0.98 V at slow_cold. A 45 ns kick from
     EN instead gave a larger excursion (0.85 V against 0.78 V). The extra
     current is kept for the whole HOLD slot.
+
+Precharge clamps tried for the start-up goal
+    The gate resistors that delay the turn-off of the precharge divider's
+    supply switches (46 and 93 kohm) delay their turn-on as well, so at
+    slow_cold VCM and the nodes reach 0.5 V only 90 ns after EN. Clamping each
+    slow gate on while the precharge runs brought the nodes to 0.5 V in 40 ns
+    and the OTA supply currents settled in 70.4 ns instead of 83.7 ns (high
+    range, slow_cold). The clamps were dropped again. With the divider fully
+    on, VCM sat 33 to 38 mV above its settled value during HOLD, and the
+    code-31 wake in the high range read 6.67 mV of CM error at READY against
+    1.90 mV or less before, outside the project's 5 mV goal. The partly-on
+    divider of a short HOLD slot had been holding the nodes closer to where
+    they settle. A precharge level taken from the settled node CM would let
+    the clamps back in.
+
+Sequencer counts corrupted by the integration method
+    In the first mismatch run of ``system_low``, four of eight samples reached
+    READY 4 to 26 clock cycles late, and one of them never reached READY after
+    its second wake. The counter bits, read at each gated clock edge, showed
+    count_1 taking its new value about 1.4 ns after the edge, although its D
+    input had been stable for the whole cycle. The latch nodes rang by about
+    0.1 V at the 0.5 ns steps of the low-range deck under the trapezoidal
+    rule, and the mismatch draws moved the step sequence. Rerun with Gear
+    integration and the same seed, that sample counted 23 down to 0 and 19
+    down to 10 without a slip. Both system decks now integrate with Gear.
+
+booster_p CM margin of ota_q at the crossings
+    At ss, 1.62 V, -40 C with R and C low, ota_q's booster_p CM loop kept
+    48.66 deg in the high range, with its compensation MIM at the low
+    corner (the drawn ota keeps 56.9 deg there). A 3 x 3 um MIM on each
+    booster output in ota_q alone gives 55.0 deg there and 61.5 deg or more
+    at tt, slow_cold and fast_hot. The drawn ota is unchanged.

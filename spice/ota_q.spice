@@ -91,6 +91,10 @@ XMCB2 cmfb_biasn IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 * BOOSTERS AND CMFB
 Xbn VDD VSS foldp foldn ncas_gp ncas_gn nref boostn_bias nbias EN ENB booster_n
 Xbp VDD VSS topp topn pcas_gp pcas_gn pref boostp_bias EN ENB booster_p
+* Extra booster_p compensation in ota_q alone. Its CM booster loop kept only 48.7 deg at ss,
+* 1.62 V, -40 C with R and C low, where the drawn ota keeps 56.9 deg.
+XCBP pcas_gp VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBN pcas_gn VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xcm VDD VSS OUTP OUTN VCM cm_ctrl cmfb_biasp cmfb_biasn EN ENB cmfb
 
 * HOLD SWITCHES
