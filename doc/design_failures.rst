@@ -210,9 +210,14 @@ Sequencer counts corrupted by the integration method
     count_1 taking its new value about 1.4 ns after the edge, although its D
     input had been stable for the whole cycle. The latch nodes rang by about
     0.1 V at the 0.5 ns steps of the low-range deck under the trapezoidal
-    rule, and the mismatch draws moved the step sequence. Rerun with Gear
-    integration and the same seed, that sample counted 23 down to 0 and 19
-    down to 10 without a slip. Both system decks now integrate with Gear.
+    rule, and the mismatch draws moved the step sequence. Rerun with the same
+    seed, that sample counted 23 down to 0 and 19 down to 10 without a slip
+    both with Gear integration and with the trapezoidal rule at a 0.05 ns
+    step. The same run had read a ring-down Q of 7.35 in one high-range sample
+    and found no ringing in one low-range sample. Both system decks now
+    integrate with Gear, at about the same run time, and the second mismatch
+    run reads every wake on its count (270.4 and 890.4 ns) and Q from 4.14 to
+    5.51.
 
 booster_p CM margin of ota_q at the crossings
     At ss, 1.62 V, -40 C with R and C low, ota_q's booster_p CM loop kept

@@ -64,7 +64,7 @@ bench that holds an ``ota``.
      - CLK is gated at the pin by one and2 with the raw ENABLE, every
        flip-flop sits behind it in reset, no synchroniser.
      - ``system_high``, ``system_low`` sleep rows with CLK running.
-       Met: 0.67 uA worst at fast_hot with CLK running.
+       Met: 0.66 uA worst at fast_hot with CLK running.
    * - F6
      - ENABLE high while VDD ramps leaves the sequencer unreset.
      - serious
@@ -108,7 +108,7 @@ bench that holds an ``ota``.
      - The system benches wake at code 0 after the supply ramp and at code
        31 after a short sleep, both printed under the wake and CM rows.
      - ``system_high``, ``system_low``. Met at every corner: CM at READY
-       1.90 mV worst (slow_cold).
+       1.89 mV worst (slow_cold).
    * - S2
      - Sleep after a burst is never simulated, and the OTAs had no
        power-down input, so isolated mirror gates keep their charge.
@@ -117,7 +117,7 @@ bench that holds an ``ota``.
        The system benches sleep again after the burst and wake after a short
        sleep.
      - ``system_high``, ``system_low`` second sleep and wake values.
-       Met: sleep after the burst reads 0.62 to 0.67 uA at fast_hot, and the
+       Met: sleep after the burst reads 0.63 to 0.66 uA at fast_hot, and the
        short-sleep wake reaches READY in 271 ns.
 
 Review of the first transistor cut
@@ -161,7 +161,7 @@ with the other blocks on the schematic, unless the row says otherwise.
        slope, the node CM against VCM and VCM at READY.
      - ``system_high``, ``system_low``; project rows wake_*_cm_tight,
        cm_settled_flat_*, node_cm_offset_*, vcm_creep_*. Met: CM at READY
-       1.90 mV worst (slow_cold), slope under 10 mV/us. Missed: the settled
+       1.89 mV worst (slow_cold), slope under 10 mV/us. Missed: the settled
        node CM lies up to 18.2 mV from VCM (slow_cold high range, fast_hot
        low range), listed in signoff/pending.
    * - R3
@@ -170,7 +170,7 @@ with the other blocks on the schematic, unless the row says otherwise.
      - moderate
      - Every device that stands off with VDD across it in sleep is 0.5 um
        long (array drivers, OTA control inverters).
-     - ``system_*`` sleep rows and the project's 1 uA goal. Met: 0.67 uA
+     - ``system_*`` sleep rows and the project's 1 uA goal. Met: 0.66 uA
        worst at fast_hot.
    * - R4
      - ``bias_startup`` loaded the bias with four diodes, far lighter than
@@ -190,7 +190,10 @@ with the other blocks on the schematic, unless the row says otherwise.
        no gain, since each code's operating point costs more than its sweep;
        ``biquad_ac`` skips the direct Newton solve instead, which halves
        every operating point.
-     - The closing figures of the CI run.
+     - ``.ci/run`` on a clean clone with the drawn OTA in every bench: 1676 s
+       on 8 cores. Slowest runs: system_low 729 s, system_high 590 s,
+       biquad_ac 498 s (a mismatch sample), bias_startup 395 s, all at or
+       near slow_cold.
    * - R6
      - The gate netlist is written by hand from the synthesised netlist.
      - minor
@@ -202,7 +205,7 @@ with the other blocks on the schematic, unless the row says otherwise.
      - The plates park on a net of their own, tied to VCM during HOLD, and
        the VCM divider is 25 kohm.
      - ``system_*`` vcm_creep rows, both wakes (code 0 and code 31). Met:
-       0.23 mV worst.
+       0.22 mV worst.
    * - R8
      - A settle time read from device currents cannot be probed in a flat
        extraction.

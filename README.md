@@ -25,8 +25,9 @@ every OTA has a continuous-time resistor-averaging CMFB.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/basetile.toml`
-and one `signoff run signoff/ota.toml` in ngspice, at tt (1.8 V, 27 C),
+Every figure below comes from one run of `.ci/run` on a clean clone (28 minutes
+on 8 cores), that is one whole `signoff run signoff/basetile.toml` and one
+`signoff run signoff/ota.toml` in ngspice, at tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R
 and C low), with 8 fixed-seed mismatch samples at tt for the code steps. The
 worst value over every corner and every printed line is shown. "Drawn" means
@@ -44,7 +45,7 @@ is not built yet.
 | high range span holds 16 MHz (code 0 / code 31) | at least / at most 16 MHz | 18.04 / 13.18 MHz | slow_cold / fast_hot | biquad_ac | drawn |
 | low range span holds 4 MHz (code 0 / code 31) | at least / at most 4 MHz | 4.512 / 3.343 MHz | slow_cold / fast_hot | biquad_ac | drawn |
 | largest code step, high / low range | 0 to 6 % | 5.53 / 5.49 % | slow_cold | biquad_ac | drawn |
-| largest code step with mismatch, high / low | 0 to 6 % | 5.43 / 5.39 % | tt sample 8 | biquad_ac | drawn |
+| largest code step with mismatch, high / low | 0 to 6 % | 5.42 / 5.41 % | tt sample 4 | biquad_ac | drawn |
 | Q at code 0 / 31, high range | 3.5 to 6.5 | 5.68 / 5.26 | fast_hot / slow_cold | biquad_ac | drawn |
 | Q at code 0 / 31, low range | 3.5 to 6.5 | 4.61 / 4.92 | tt | biquad_ac | drawn |
 | OTA DC gain, high / low range | at least 60 dB | 83.3 / 86.0 dB | fast_hot | ota_ac | drawn |
@@ -52,25 +53,34 @@ is not built yet.
 | booster loop phase margin, high / low | at least 50 deg | 55.1 / 54.0 deg | slow_cold / tt | booster_loop | drawn |
 | CMFB node loop phase margin, high / low | at least 55 deg | 62.9 / 60.2 deg | fast_hot | cmfb_loop | drawn |
 | OTA start-up, slowest case | at most 150 ns | 139.4 ns | slow_cold | bias_startup | drawn |
-| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 270.8 / 890.8 ns | slow_cold | system_high, system_low | drawn |
-| CM at READY against settled, high / low range | at most 10 mV | 1.90 / 1.14 mV | slow_cold | system_high, system_low | drawn |
-| sleep current, high / low range | at most 2 uA | 0.623 / 0.666 uA | fast_hot | system_high, system_low | drawn |
+| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 270.7 / 890.7 ns | slow_cold | system_high, system_low | drawn |
+| CM at READY against settled, high / low range | at most 10 mV | 1.89 / 1.14 mV | slow_cold | system_high, system_low | drawn |
+| sleep current, high / low range | at most 2 uA | 0.628 / 0.655 uA | fast_hot | system_high, system_low | drawn |
 | supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.817 / 0.246 mA | tt | system_high, system_low | drawn |
-| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.69 / 4.61 | fast_hot / slow_cold | system_high, system_low | drawn |
-| wake, high range (stretch) | at most 150 ns | 270.8 ns (missed) | slow_cold | system_high | drawn |
+| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.70 / 4.61 | fast_hot / slow_cold | system_high, system_low | drawn |
+| wake, high range (stretch) | at most 150 ns | 270.7 ns (missed) | slow_cold | system_high | drawn |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | sequencer_tb | RTL |
 
 The project holds these goals of its own beside the specification's rows:
 
 | goal | bound | worst | where | bench |
 |---|---|---|---|---|
-| CM at READY against settled, high / low | at most 5 mV | 1.90 / 1.14 mV | slow_cold | system_high, system_low |
-| slope of the node CM in the settled window, high / low | at most 20 mV/us | 0.98 / 9.23 mV/us | slow_cold | system_high, system_low |
+| CM at READY against settled, high / low | at most 5 mV | 1.89 / 1.14 mV | slow_cold | system_high, system_low |
+| slope of the node CM in the settled window, high / low | at most 20 mV/us | 0.98 / 9.19 mV/us | slow_cold | system_high, system_low |
 | settled node CM against VCM, high / low | at most 10 mV | 18.2 / 18.2 mV (missed) | slow_cold / fast_hot | system_high, system_low |
-| VCM at READY against settled, high / low | at most 1 mV | 0.23 / 0.03 mV | slow_cold | system_high, system_low |
-| sleep current | at most 1 uA | 0.666 uA | fast_hot | system_high, system_low |
+| VCM at READY against settled, high / low | at most 1 mV | 0.22 / 0.03 mV | slow_cold | system_high, system_low |
+| sleep current | at most 1 uA | 0.655 uA | fast_hot | system_high, system_low |
 | array bit weights against the code span | 0.97 to 1.03 | 0.9997 to 1.0028 | fast_hot | cap_array_ac |
 | OTA start-up, high range, inside the interface rule | at most 50 ns at slow_cold | 83.7 ns (missed) | slow_cold | bias_startup |
+
+Outside CI, `make crossings` ran each block's shortest bench at four crossed
+corners and `make mismatch` ran the system benches, ota_ac and booster_loop
+with 8 fixed seeds at tt (doc/crossings.rst, doc/mismatch.rst). Every wake,
+sleep and supply figure holds there. Four cases miss and are listed in
+`signoff/pending`: the V2 CM loop at ss, -40 C, 1.98 V has an unstable open
+loop and gets no margin (its closed loop settles), the ring-down Q reads 6.543
+at ss with R and C low, one booster CM loop per mismatch sample has no 0 dB
+crossing, and the OTA's output CM lies up to 53 mV from VCM under mismatch.
 
 The drawn OTA covers 29,408 um2 (ota.area_um2) and its extraction holds
 1,979 fF of wiring capacitance (ota.wiring_fF); Magic and KLayout find no DRC
