@@ -225,3 +225,19 @@ booster_p CM margin of ota_q at the crossings
     corner (the drawn ota keeps 56.9 deg there). A 3 x 3 um MIM on each
     booster output in ota_q alone gives 55.0 deg there and 61.5 deg or more
     at tt, slow_cold and fast_hot. The drawn ota is unchanged.
+
+Q apart between the ranges
+    Q read 5.20 at code 0 in the high range and 4.61 in the low range at tt,
+    5.68 at fast_hot, and 6.455 (ring-down 6.543) at ss, -40 C, 1.62 V with R
+    and C low. G/GQ measured alone was the same in both ranges (5.18 and 5.15
+    at tt), so the range scaling of ota_q was not the cause. The drawn ota
+    lags 0.56 deg at 25 MHz in the high range and leads 0.29 deg at 6.25 MHz
+    in the low range, because its neutralisation leads by Cn/C in both ranges
+    while its lags fall with the low range's currents. ota_q now adds a ninth
+    tail unit in the high range, with half a sink unit on each folding node so
+    that the CM sinks keep their current, and its pair runs at the ota's
+    current density (1.6 um for segment 0, 1.87 um for segments 1 to 3). G/GQ
+    is 4.73 in the high range and 5.29 in the low range at tt. Q reads 4.68 to
+    5.15 at the end codes of both ranges at the sign-off corners and at most
+    5.72 at the crossings (ring-down 5.77 at ss_rc_low). G/GQ still moves by
+    about 2 % over the corners, from the tail mirrors and the narrow pair.

@@ -22,24 +22,31 @@ XMNBB nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 p
 XMNBP nbias ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT PAIR TAIL
-* One tail feeds the segments that are switched in, so the low range keeps the current density.
+* One tail feeds the segments that are switched in. The high range adds a ninth unit, so GQ is
+* 9/8 as strong against G there (G/GQ 4.73 against 5.29 at tt). The drawn ota lags 0.56 deg at
+* 25 MHz in the high range and leads 0.29 deg at 6.25 MHz in the low range, and with one ratio
+* for both Q read 5.20 and 4.61 at code 0 (tt).
 XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMTH tail_high IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTHS tail RANGEB tail_high VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR, SEGMENT 0
+* The pair runs at the current density of the ota's 8 um segments: eight tail units over
+* 1.6 um in the low range, nine over 1.6 + 3 x 1.87 um in the high range.
 XMS0 source0 VSS tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP0 foldn INP source0 source0 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMN0 foldp INN source0 source0 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMP0 foldn INP source0 source0 sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMN0 foldp INN source0 source0 sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * INPUT PAIR, SEGMENTS 1 TO 3 (HIGH RANGE ONLY)
 XMS1 source1 RANGEB tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1 foldn INP source1 source1 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMN1 foldp INN source1 source1 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMP1 foldn INP source1 source1 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.5423 as=0.5423 pd=4.32 ps=4.32
+XMN1 foldp INN source1 source1 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.5423 as=0.5423 pd=4.32 ps=4.32
 XMS2 source2 RANGEB tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 foldn INP source2 source2 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMN2 foldp INN source2 source2 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMP2 foldn INP source2 source2 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.5423 as=0.5423 pd=4.32 ps=4.32
+XMN2 foldp INN source2 source2 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.5423 as=0.5423 pd=4.32 ps=4.32
 XMS3 source3 RANGEB tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3 foldn INP source3 source3 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMN3 foldp INN source3 source3 sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMP3 foldn INP source3 source3 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.5423 as=0.5423 pd=4.32 ps=4.32
+XMN3 foldp INN source3 source3 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.5423 as=0.5423 pd=4.32 ps=4.32
 
 * FOLDING SINKS
 XMSP foldp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -48,6 +55,12 @@ XMCPA foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 XMCPB foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCNA foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCNB foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Half a sink unit on each side takes the ninth tail unit's current in the high range, so the
+* CM sinks carry the same current in both ranges and the CMFB keeps its zero-error point.
+XMSPH foldp nbias sink_high_p VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPHS sink_high_p RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSNH foldn nbias sink_high_n VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSNHS sink_high_n RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS CASCODES
 XMNCP OUTP ncas_gp foldp VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78
