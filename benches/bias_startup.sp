@@ -57,12 +57,19 @@ Cw_ib3 ib3 0 10f
 Cw_ib4 ib4 0 10f
 Cw_vcm vcm 0 30f
 
+* STEP LIMIT
+* The figures read supply currents entering a 5 % band at 1 to 2 %/ns and the node CM
+* entering 5 mV at about 1 mV/ns, so a 2 ns limit with interpolated crossings resolves
+* them within 0.5 ns. trtol=1 holds the slow decay of the sleep current to 0.2 % (1 % at
+* the default), and Gear avoids the ringing that 2 ns trapezoidal steps put on the probes.
+.option method=gear trtol=1
+
 .control
 set num_threads=1
 save vdd vcm v1p v1n v2p v2n i(vbias_probe) i(vg1_probe) i(vgq_probe) i(vg2_probe) i(vg3_probe)
 
-* Settling is the last sample outside 5 % of each OTA's supply current
-* averaged over the 20 ns before the window ends.
+* Settling is where each OTA's supply current last enters 5 % of its average over
+* the 20 ns before the window ends.
 
 foreach range_level 1 0
   alterparam rlevel = $range_level
@@ -78,14 +85,18 @@ foreach range_level 1 0
   alterparam ten = 100n
   alterparam enearly = 0
   reset
-  tran 0.1n 2900n 0 0.2n
+  tran 0.1n 2900n 0 2n
+  let sample = vector(length(time))
 
   let t0 = 100.5e-9
   foreach ota g1 gq g2 g3
     let supply = i(v{$ota}_probe)
     meas tran final_{$ota} avg supply from=580n to=600n
-    let over = (abs(supply / final_{$ota} - 1) gt 0.05) * (time ge t0) * (time le 600e-9)
-    let settle = (vecmax(over * time) - t0) * 1e9
+    let deviation = abs(supply / final_{$ota} - 1)
+    let over = (deviation gt 0.05) * (time ge t0) * (time le 600e-9)
+    let last = vecmax(over * sample)
+    let fraction = (deviation[last] - 0.05) / (deviation[last] - deviation[last+1]) * (deviation[last+1] le 0.05)
+    let settle = (time[last] + fraction * (time[last+1] - time[last]) - t0) * 1e9
     echo "settle_ns = $&settle"
     echo "settle_fast_ramp_en_late_{$tag}_{$ota}_ns = $&settle"
     if $range_level = 1
@@ -97,8 +108,11 @@ foreach range_level 1 0
   let cm1 = (v(v1p) + v(v1n)) / 2
   let cm2 = (v(v2p) + v(v2n)) / 2
   meas tran cm1_final avg cm1 from=680n to=700n
-  let over = (abs(cm1 - cm1_final) gt 5e-3) * (time ge t0) * (time le 700e-9)
-  let pre = (vecmax(over * time) - t0) * 1e9
+  let deviation = abs(cm1 - cm1_final)
+  let over = (deviation gt 5e-3) * (time ge t0) * (time le 700e-9)
+  let last = vecmax(over * sample)
+  let fraction = (deviation[last] - 5e-3) / (deviation[last] - deviation[last+1]) * (deviation[last+1] le 5e-3)
+  let pre = (time[last] + fraction * (time[last+1] - time[last]) - t0) * 1e9
   echo "precharge_ns = $&pre"
   meas tran vcm_hold avg v(vcm) from=680n to=700n
   meas tran vcm_run avg v(vcm) from=1100n to=1200n
@@ -122,8 +136,11 @@ foreach range_level 1 0
   foreach ota g1 gq g2 g3
     let supply = i(v{$ota}_probe)
     meas tran final_{$ota} avg supply from=1780n to=1800n
-    let over = (abs(supply / final_{$ota} - 1) gt 0.05) * (time ge t0) * (time le 1800e-9)
-    let settle = (vecmax(over * time) - t0) * 1e9
+    let deviation = abs(supply / final_{$ota} - 1)
+    let over = (deviation gt 0.05) * (time ge t0) * (time le 1800e-9)
+    let last = vecmax(over * sample)
+    let fraction = (deviation[last] - 0.05) / (deviation[last] - deviation[last+1]) * (deviation[last+1] le 0.05)
+    let settle = (time[last] + fraction * (time[last+1] - time[last]) - t0) * 1e9
     echo "settle_ns = $&settle"
     echo "settle_short_sleep_{$tag}_{$ota}_ns = $&settle"
     if $range_level = 1
@@ -139,13 +156,17 @@ foreach range_level 1 0
   alterparam tramp = 2u
   alterparam ten = 2100n
   reset
-  tran 0.1n 2700n 0 0.2n
+  tran 0.1n 2700n 0 2n
+  let sample = vector(length(time))
   let t0 = 2100.5e-9
   foreach ota g1 gq g2 g3
     let supply = i(v{$ota}_probe)
     meas tran final_{$ota} avg supply from=2580n to=2600n
-    let over = (abs(supply / final_{$ota} - 1) gt 0.05) * (time ge t0) * (time le 2600e-9)
-    let settle = (vecmax(over * time) - t0) * 1e9
+    let deviation = abs(supply / final_{$ota} - 1)
+    let over = (deviation gt 0.05) * (time ge t0) * (time le 2600e-9)
+    let last = vecmax(over * sample)
+    let fraction = (deviation[last] - 0.05) / (deviation[last] - deviation[last+1]) * (deviation[last+1] le 0.05)
+    let settle = (time[last] + fraction * (time[last+1] - time[last]) - t0) * 1e9
     echo "settle_ns = $&settle"
     echo "settle_slow_ramp_en_late_{$tag}_{$ota}_ns = $&settle"
     if $range_level = 1
@@ -159,13 +180,17 @@ foreach range_level 1 0
   alterparam ten = 100n
   alterparam enearly = 1
   reset
-  tran 0.1n 600n 0 0.2n
+  tran 0.1n 600n 0 2n
+  let sample = vector(length(time))
   let t0 = 19e-9
   foreach ota g1 gq g2 g3
     let supply = i(v{$ota}_probe)
     meas tran final_{$ota} avg supply from=580n to=600n
-    let over = (abs(supply / final_{$ota} - 1) gt 0.05) * (time ge t0) * (time le 600e-9)
-    let settle = (vecmax(over * time) - t0) * 1e9
+    let deviation = abs(supply / final_{$ota} - 1)
+    let over = (deviation gt 0.05) * (time ge t0) * (time le 600e-9)
+    let last = vecmax(over * sample)
+    let fraction = (deviation[last] - 0.05) / (deviation[last] - deviation[last+1]) * (deviation[last+1] le 0.05)
+    let settle = (time[last] + fraction * (time[last+1] - time[last]) - t0) * 1e9
     echo "settle_ns = $&settle"
     echo "settle_en_early_{$tag}_{$ota}_ns = $&settle"
   end
