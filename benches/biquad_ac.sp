@@ -1,12 +1,10 @@
 biquad_ac: centre frequency, Q and code steps over all codes in both ranges
 
-.include spice/ota.spice
-.include spice/ota_q.spice
 .include spice/biquad.spice
 
 * SUPPLY AND CONTROLS
 * Controls are static here, so each one is a level behind 1 kohm. Gains of 0 or 1
-* on VDD are switched by alter.
+* on VDD are switched by alter in benches/biquad_ac.tcl.
 VDD vdd 0 {vdd}
 Een en_s 0 vdd 0 1
 Ehold hold_s 0 vdd 0 0
@@ -45,50 +43,4 @@ Cnextn nextn 0 2p
 Crp outp 0 30f
 Crn outn 0 30f
 
-* Each code's operating point costs more than its sweep. The direct Newton solve
-* never converges on this netlist, so it is skipped for gmin stepping, which
-* halves the time of every operating point.
-.option noopiter
-
-.control
-set num_threads=1
-set wr_singlescale
-
-foreach high 1 0
-  if $high = 1
-    set range = high
-    alter erange gain = 1
-    alter inext dc = 10u
-    set start = 2e6
-    set stop = 100e6
-  else
-    set range = low
-    alter erange gain = 0
-    alter inext dc = 2.5u
-    set start = 0.5e6
-    set stop = 25e6
-  end
-  setplot const
-  let code = 0
-  while code < 32
-    let bit = code
-    alter ecode0 gain = bit - 2*floor(bit/2)
-    let bit = floor(bit/2)
-    alter ecode1 gain = bit - 2*floor(bit/2)
-    let bit = floor(bit/2)
-    alter ecode2 gain = bit - 2*floor(bit/2)
-    let bit = floor(bit/2)
-    alter ecode3 gain = bit - 2*floor(bit/2)
-    let bit = floor(bit/2)
-    alter ecode4 gain = bit - 2*floor(bit/2)
-    ac dec 100 $start $stop
-    let response = v(outp) - v(outn)
-    set file = "bp_{$range}_{$&code}.txt"
-    wrdata $file response
-    destroy all
-    setplot const
-    let code = code + 1
-  end
-end
-.endc
 .end

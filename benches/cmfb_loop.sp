@@ -56,6 +56,10 @@ Cb_gq gq_cm_ctrl 0 1e-21
 Cb_g2 g2_cm_ctrl 0 1e-21
 Cb_g3 g3_cm_ctrl 0 1e-21
 
+* KLU halves the sweeps' time with the same margins; this deck runs no .noise,
+* which KLU breaks.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

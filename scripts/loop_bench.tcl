@@ -42,51 +42,94 @@ proc loop_bench::lift {path cell newname args} {
     write_file [file join [setting SIGNOFF_DIR] $newname.spice] $text
 }
 
-# SIMULATION
+# DECKS
 # The deck's title line, then the kit header and the supplied cells, then the
-# rest of the deck, which includes the cut copies from the run folder.
-proc loop_bench::simulate {deck} {
+# rest of the deck, which includes the cut copies from the run folder. A project
+# file named by .include is given its full path, because the deck runs in the
+# run folder. Lines in $extra go before the deck's .end, and a control section
+# in $control after them.
+proc loop_bench::compose {deck {extra ""} {control ""}} {
     variable root
-    variable spiceinit
-    set folder [setting SIGNOFF_DIR]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-
     set path [file join $root $deck]
     if {![file readable $path]} { fail "cannot read $path" }
     set handle [open $path]
-    set lines [split [read $handle] "\n"]
+    set lines [split [string trimright [read $handle]] "\n"]
     close $handle
 
-    set text "[lindex $lines 0]\n.include \"$header\"\n.include \"$netlist\"\n"
-    append text [join [lrange $lines 1 end] "\n"]
-    write_file [file join $folder run.sp] $text
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> name] && [file exists [file join $root $name]]} {
+            set line ".include \"[file join $root $name]\""
+        }
+        lappend body $line
+    }
+    if {[string tolower [string trim [lindex $body end]]] eq ".end"} { set body [lrange $body 0 end-1] }
 
-    # Run ngspice under signoff's settings from this folder, so that a rerun
-    # by hand reads the same start-up file.
+    set text "[lindex $lines 0]\n.include \"[setting SIGNOFF_HEADER]\"\n.include \"[setting SIGNOFF_NETLIST]\"\n"
+    append text [join $body "\n"] "\n"
+    if {$extra ne ""} { append text [string trimright $extra] "\n" }
+    if {$control ne ""} { append text ".control\nset num_threads=1\n" [string trimright $control] "\n.endc\n" }
+    append text ".end\n"
+    return $text
+}
+
+# Runs one deck as NAME.sp in the run folder under signoff's settings, so that a
+# rerun by hand reads the same start-up file, and fails on any ngspice error.
+proc loop_bench::run {name text} {
+    variable spiceinit
+    set folder [setting SIGNOFF_DIR]
+    write_file [file join $folder $name.sp] $text
     set init {}
     foreach line [split $spiceinit "\n"] {
         if {[string trim $line] ne ""} { append init [string trim $line]\n }
     }
     write_file [file join $folder .spiceinit] $init
-    foreach old [glob -nocomplain -directory $folder loop_*.txt loopinfo_*.txt] { file delete $old }
 
     set ::env(SPICE_USERINIT_DIR) $folder
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b run.sp >& run.log}]
+    set status [catch {exec ngspice -b $name.sp >& $name.log}]
     cd $here
 
-    set handle [open [file join $folder run.log]]
+    set log_path [file join $folder $name.log]
+    set handle [open $log_path]
     set log [read $handle]
     close $handle
-    if {$status} { fail "ngspice failed, see [file join $folder run.log]" }
+    if {$status} { fail "ngspice failed, see $log_path" }
     if {![string match "*Compatibility modes selected: hs a*" $log]} {
-        fail "ngspice did not read the start-up file, see [file join $folder run.log]"
+        fail "ngspice did not read the start-up file, see $log_path"
     }
     foreach pattern {{(?ni)^\s*error\M} {(?ni)^\s*fatal} {(?ni)simulation\(s\) aborted} {(?ni)timestep too small}} {
-        if {[regexp $pattern $log line]} { fail "ngspice: [string trim $line], see [file join $folder run.log]" }
+        if {[regexp $pattern $log line]} { fail "ngspice: [string trim $line], see $log_path" }
     }
+    return $log
+}
+
+# The loop decks run as run.sp.
+proc loop_bench::simulate {deck} {
+    set folder [setting SIGNOFF_DIR]
+    foreach old [glob -nocomplain -directory $folder loop_*.txt loopinfo_*.txt] { file delete $old }
+    run run [compose $deck]
+}
+
+# NODESETS
+# Turns the .ic lines that ngspice's wrnodev writes into .nodeset lines.
+proc loop_bench::nodesets {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set text {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {![regexp {^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)$} $line -> node value] || ![string is double -strict $value]} {
+            fail "$path: not a node voltage: $line"
+        }
+        append text ".nodeset v($node)=$value\n"
+    }
+    if {$text eq ""} { fail "$path: no node voltages" }
+    return $text
 }
 
 # MARGINS

@@ -62,5 +62,52 @@ test outside_signoff {the bench needs the run folder and netlist from signoff} -
     list $status $output
 } -result {1 {loop_bench: SIGNOFF_NETLIST is not set: run this bench through signoff}}
 
+# Runs one loop_bench call in a fresh interpreter with the sign-off settings of $folder.
+proc call {folder script} {
+    makeFile {} header.spice
+    makeFile {} cells.spice
+    set path [makeFile "source [list [file join $::root scripts loop_bench.tcl]]\n$script" call.tcl]
+    set status [catch {
+        exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=[file join [temporaryDirectory] header.spice] \
+            SIGNOFF_NETLIST=[file join [temporaryDirectory] cells.spice] tclsh $path 2>@1
+    } output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+test nodesets_known {wrnodev lines become nodesets, values kept exactly} -body {
+    set folder [makeDirectory seeds]
+    set path [makeFile "* Intermediate Transient Solution\n* Circuit: test\n.ic v(vdd) = 1.8\n.ic v(xdut.v2p) = 6.002261840e-01\n.ic v(nextn) = -3e-05\n" seed.txt $folder]
+    call $folder "puts -nonewline \[loop_bench::nodesets [list $path]\]"
+} -result {0 {.nodeset v(vdd)=1.8
+.nodeset v(xdut.v2p)=6.002261840e-01
+.nodeset v(nextn)=-3e-05}}
+
+test nodesets_garbled {a line that is not a node voltage fails} -body {
+    set folder [makeDirectory seeds_bad]
+    set path [makeFile ".ic v(vdd) = 1.8\n.ic v(outp) = nan-ish\n" seed.txt $folder]
+    call $folder "loop_bench::nodesets [list $path]"
+} -match glob -result {1 {loop_bench: *not a node voltage*}}
+
+test nodesets_empty {a seed file with no node voltage fails} -body {
+    set folder [makeDirectory seeds_empty]
+    set path [makeFile "* Intermediate Transient Solution\n" seed.txt $folder]
+    call $folder "loop_bench::nodesets [list $path]"
+} -match glob -result {1 {loop_bench: *no node voltages}}
+
+test nodesets_missing {a missing seed file fails} -body {
+    set folder [makeDirectory seeds_none]
+    call $folder "loop_bench::nodesets [list [file join $folder seed.txt]]"
+} -match glob -result {1 {loop_bench: cannot read*}}
+
+test compose_layout {title, header, cells, body with project includes resolved, extra, control, end} -body {
+    set folder [makeDirectory compose]
+    lassign [call $folder "puts -nonewline \[loop_bench::compose benches/biquad_ac.sp {.nodeset v(a)=1} {op}\]"] status text
+    set lines [split $text "\n"]
+    list $status [lindex $lines 0] [string match "*header.spice*" [lindex $lines 1]] [string match "*cells.spice*" [lindex $lines 2]] \
+        [expr {[lsearch -exact $lines ".include \"[file join $root spice biquad.spice]\""] > 0}] \
+        [lrange $lines end-5 end]
+} -result {0 {biquad_ac: centre frequency, Q and code steps over all codes in both ranges} 1 1 1 {{.nodeset v(a)=1} .control {set num_threads=1} op .endc .end}}
+
 cleanupTests
 file delete -force $scratch

@@ -1,0 +1,63 @@
+source [file join [file dirname [info script]] .. scripts loop_bench.tcl]
+source [file join [file dirname [info script]] .. scripts bandpass.tcl]
+
+# Every .ac solves its operating point from a cold start, where Newton diverges on
+# the boosted OTAs and gmin stepping takes about 800 iterations. Each range
+# therefore solves code 0 once, and its sweep deck starts every code from those
+# node voltages as nodesets, which converge in about a dozen iterations. A seed
+# only steers the first iterations, so a code it does not suit falls back to
+# gmin stepping and still reaches its own operating point.
+
+# KLU solves the complex sweep in half the time of the default solver, with the
+# same responses to within 1e-8. It is kept out of any .noise analysis, which it
+# breaks.
+set solver ".option klu"
+
+set sweep {
+setplot const
+let code = 0
+while code < 32
+  let bit = code
+  alter ecode0 gain = bit - 2*floor(bit/2)
+  let bit = floor(bit/2)
+  alter ecode1 gain = bit - 2*floor(bit/2)
+  let bit = floor(bit/2)
+  alter ecode2 gain = bit - 2*floor(bit/2)
+  let bit = floor(bit/2)
+  alter ecode3 gain = bit - 2*floor(bit/2)
+  let bit = floor(bit/2)
+  alter ecode4 gain = bit - 2*floor(bit/2)
+  ac dec 100 $start $stop
+  let response = v(outp) - v(outn)
+  set file = "bp_{$range}_{$&code}.txt"
+  wrdata $file response
+  destroy all
+  setplot const
+  let code = code + 1
+end
+}
+
+set folder [loop_bench::setting SIGNOFF_DIR]
+foreach old [glob -nocomplain -directory $folder bp_*.txt seed_*.txt] { file delete $old }
+set ranges {high 1 10u 2e6 100e6 low 0 2.5u 0.5e6 25e6}
+
+proc select {range level next_ib start stop} {
+    return "set range = $range\nset start = $start\nset stop = $stop\nalter erange gain = $level\nalter inext dc = $next_ib\n"
+}
+
+# SEEDS AT CODE 0
+set control ""
+foreach {range level next_ib start stop} $ranges {
+    append control [select $range $level $next_ib $start $stop] "op\nwrnodev seed_$range.txt\n"
+}
+loop_bench::run seed [loop_bench::compose benches/biquad_ac.sp "$solver\n.option noopiter" $control]
+
+# ALL CODES
+foreach {range level next_ib start stop} $ranges {
+    set nodesets [loop_bench::nodesets [file join $folder seed_$range.txt]]
+    set control "set wr_singlescale\n[select $range $level $next_ib $start $stop]$sweep"
+    set log [loop_bench::run ac_$range [loop_bench::compose benches/biquad_ac.sp $solver\n$nodesets $control]]
+    puts "${range}_gmin_stepped_codes = [regexp -all {Starting dynamic gmin stepping} $log]"
+}
+
+if {[catch {bandpass::main $folder} message]} { loop_bench::fail "bandpass: $message" }
