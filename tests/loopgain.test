@@ -66,9 +66,40 @@ test three_pole_unstable {three equal poles at gain 100 give a negative margin} 
     expr {$margin < -30}
 } -result 1
 
-test positive_feedback {a loop that returns in phase at low frequency is an error} -body {
-    list [catch {loopgain::margin [response 100 {1e3} -1]} message] [string match *positive* $message]
+test positive_feedback {in phase at DC and circling -1 clockwise is an unstable closed loop} -body {
+    list [catch {loopgain::margin [response 100 {1e3} -1]} message] [string match "*-1 times*unstable*" $message]
 } -result {1 1}
+
+test in_phase_below_unity {in phase at DC below unity is positive feedback} -body {
+    list [catch {loopgain::margin [response 0.5 {1e3} -1]} message] [string match *positive* $message]
+} -result {1 1}
+
+# The recorded case of a loop whose open loop has a right-half-plane pole.
+set rhp_case [file join [file dirname [info script]] cases loop_rhp_pole.txt]
+
+test rhp_pole_stable {one counter-clockwise encirclement: 89.9 deg at 1 kHz} -body {
+    lassign [loopgain::margin [loopgain::read_response $rhp_case]] peak crossings margin at encirclements open_rhp
+    list [format %.1f $peak] $crossings [format %.1f $margin] [expr {abs($at / 1e3 - 1) < 0.01}] $encirclements $open_rhp
+} -result {60.0 1 89.9 1 1 1}
+
+test rhp_pole_mirrored {the same plot traced the other way round is unstable} -body {
+    set mirrored {}
+    foreach point [loopgain::read_response $rhp_case] {
+        lassign $point frequency re im
+        lappend mirrored [list $frequency $re [expr {-$im}]]
+    }
+    list [catch {loopgain::margin $mirrored} message] [string match "*-1 times*unstable*" $message]
+} -result {1 1}
+
+test rhp_pole_printed {the bench output states the encirclement count} -body {
+    file delete {*}[glob -nocomplain -directory $folder *]
+    file copy $rhp_case [file join $folder loop_pm_high_deg__v2_cold.txt]
+    exec tclsh [file join [file dirname [info script]] .. scripts loopgain.tcl] $folder
+} -result "pm_high_deg = 89.89\nv2_cold_crossing_mhz = 0.001\nv2_cold_nyquist_ccw = 1"
+
+test normal_loop_no_turns {a stable loop that starts near 0 deg has no encirclement} -body {
+    lindex [loopgain::margin [response 1e4 {1 1e4}]] 4
+} -result 0
 
 test worst_of_two_files {each file prints its own margin, in both orders} -body {
     foreach {name poles} {loop_pm_deg__a.txt {1e3} loop_pm_deg__b.txt {1 1e4}} {
