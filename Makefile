@@ -3,7 +3,7 @@ BUILD := build
 CONFIG := signoff/basetile.toml
 export PDK_ROOT
 
-.PHONY: all tile netlists test signoff crossings mismatch clean
+.PHONY: all tile netlists test signoff cost crossings mismatch clean
 
 all: tile
 
@@ -25,6 +25,11 @@ test: sequencer-tb sequencer-tb-gates
 signoff: netlists layout
 	signoff run $(CONFIG)
 	signoff run signoff/ota.toml
+
+# COST OF THE LAST WHOLE SIGN-OFF
+cost:
+	tclsh scripts/cost_table.tcl $(shell nproc) basetile $(BUILD)/signoff/basetile ota $(BUILD)/signoff/ota > doc/cost.rst.new
+	mv doc/cost.rst.new doc/cost.rst
 
 # RECORDED SWEEPS
 # Outside CI. Each writes its figures under build/sweeps and its tables into doc/,
