@@ -12,11 +12,20 @@
 * INTEGRATION
 * The trapezoidal rule rang on the sequencer's latch nodes at the long steps of the low-range
 * deck and flipped counter bits in some mismatch samples, so both decks integrate with Gear.
-.option method=gear
+* KLU factors in a third of the time. Device bypass must stay off: it moved the sleep current
+* by 40 % and lost the ring-down.
+.option method=gear klu
 
 * SUPPLIES
 * VDD ramps from 0 V with ENABLE low; the drivers follow the same ramp.
 VDD vdd 0 pwl(0 0 {t_ramp} {vdd})
+* SUPPLY CHARGE
+* qvdd counts 1 V per nC drawn from VDD, so a window's current does not depend on how the
+* time points sample the spikes at each CLK edge. It is off at the operating point, where a
+* source on it made Newton fail and left a state that moved the sleep current by 6 %.
+Bqvdd qvdd 0 I = u(time) * i(VDD)
+Cqvdd qvdd 0 1n
+Rqvdd qvdd 0 1e12
 Vio vio 0 pwl(0 0 {t_ramp} {vdd})
 
 * CHIP CONTROLLER

@@ -6,7 +6,10 @@ system_high: whole tile in the high range, from supply ramp to sleep and back
 .param range0=1 ib_next=10u step=50m
 .param t_ramp=200n t_en1=410n t_step=900n t_code_up=1250n t_code_down=1410n
 .param t_off=1610n t_code_wake=1850n t_en2=1890n t_toggle=2450n
-.tran 0.1n 2600n 0 0.2n
+* STEP LIMIT
+* The fastest waveform a figure reads is the ring-down, up to 34.6 MHz at fast_hot, and 0.5 ns
+* keeps Gear's error in Q under 0.02. Most time points are set by the CLK edges, not the limit.
+.tran 0.1n 2600n 0 0.5n
 
 .include benches/system_fixture.inc
 .include benches/system_measure.inc

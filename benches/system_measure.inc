@@ -1,5 +1,14 @@
 * Figures of the whole-tile runs. Every window is placed from events found in
 * the waveforms, so both ranges share these lines.
+*
+* A window's mean is its integral over its length, because AVG drops the part-intervals at
+* the window's ends. Currents come from the charge on qvdd: the mean of the samples of a
+* spiky current read 8 to 12 % off at step limits of 0.02 to 0.2 ns.
+
+* SAVED
+.save v(vdd) v(qvdd) v(outp) v(outn) v(xtile.xbiquad.v2p) v(xtile.xbiquad.v2n) v(xtile.vcm)
++ v(inp) v(inn) v(enable) v(ready) v(code0) v(xtile.hold) v(range) v(xtile.range_q)
+
 .control
 set num_threads=1
 run
@@ -9,7 +18,6 @@ let cm2 = (v(xtile.xbiquad.v2p) + v(xtile.xbiquad.v2n)) / 2
 let vcm = v(xtile.vcm)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-let supply = -i(vdd)
 
 * EVENTS
 meas tran enable_1 when v(enable)=$&half rise=1
@@ -27,10 +35,14 @@ meas tran toggle when v(range)=$&half cross=1 from=$&enable_2
 * SLEEP AFTER THE RAMP AND AFTER A BURST
 let from = enable_1 - 100n
 let to = enable_1 - 5n
-meas tran sleep_ramp avg supply from=$&from to=$&to
+meas tran sleep_ramp_q0 find v(qvdd) at=$&from
+meas tran sleep_ramp_q1 find v(qvdd) at=$&to
+let sleep_ramp = (sleep_ramp_q1 - sleep_ramp_q0) * 1e-9 / (to - from)
 let from = enable_off + 90n
 let to = code_wake - 5n
-meas tran sleep_burst avg supply from=$&from to=$&to
+meas tran sleep_burst_q0 find v(qvdd) at=$&from
+meas tran sleep_burst_q1 find v(qvdd) at=$&to
+let sleep_burst = (sleep_burst_q1 - sleep_burst_q0) * 1e-9 / (to - from)
 
 * WAKE AT CODE 0 AFTER THE RAMP, AT CODE 31 AFTER A SHORT SLEEP
 * The settled window ends 5 ns before the input step (wake 1) or the RANGE toggle
@@ -39,24 +51,38 @@ let from = step_at - 40n
 let to = step_at - 5n
 let early = from + 10n
 let late = to - 10n
-meas tran cm1_settled_1 avg cm1 from=$&from to=$&to
-meas tran cm2_settled_1 avg cm2 from=$&from to=$&to
-meas tran vcm_settled_1 avg vcm from=$&from to=$&to
-meas tran cm1_early_1 avg cm1 from=$&from to=$&early
-meas tran cm2_early_1 avg cm2 from=$&from to=$&early
-meas tran cm1_late_1 avg cm1 from=$&late to=$&to
-meas tran cm2_late_1 avg cm2 from=$&late to=$&to
+meas tran cm1_settled_1_int integ cm1 from=$&from to=$&to
+let cm1_settled_1 = cm1_settled_1_int / (to - from)
+meas tran cm2_settled_1_int integ cm2 from=$&from to=$&to
+let cm2_settled_1 = cm2_settled_1_int / (to - from)
+meas tran vcm_settled_1_int integ vcm from=$&from to=$&to
+let vcm_settled_1 = vcm_settled_1_int / (to - from)
+meas tran cm1_early_1_int integ cm1 from=$&from to=$&early
+let cm1_early_1 = cm1_early_1_int / (early - from)
+meas tran cm2_early_1_int integ cm2 from=$&from to=$&early
+let cm2_early_1 = cm2_early_1_int / (early - from)
+meas tran cm1_late_1_int integ cm1 from=$&late to=$&to
+let cm1_late_1 = cm1_late_1_int / (to - late)
+meas tran cm2_late_1_int integ cm2 from=$&late to=$&to
+let cm2_late_1 = cm2_late_1_int / (to - late)
 let from = toggle - 40n
 let to = toggle - 5n
 let early = from + 10n
 let late = to - 10n
-meas tran cm1_settled_2 avg cm1 from=$&from to=$&to
-meas tran cm2_settled_2 avg cm2 from=$&from to=$&to
-meas tran vcm_settled_2 avg vcm from=$&from to=$&to
-meas tran cm1_early_2 avg cm1 from=$&from to=$&early
-meas tran cm2_early_2 avg cm2 from=$&from to=$&early
-meas tran cm1_late_2 avg cm1 from=$&late to=$&to
-meas tran cm2_late_2 avg cm2 from=$&late to=$&to
+meas tran cm1_settled_2_int integ cm1 from=$&from to=$&to
+let cm1_settled_2 = cm1_settled_2_int / (to - from)
+meas tran cm2_settled_2_int integ cm2 from=$&from to=$&to
+let cm2_settled_2 = cm2_settled_2_int / (to - from)
+meas tran vcm_settled_2_int integ vcm from=$&from to=$&to
+let vcm_settled_2 = vcm_settled_2_int / (to - from)
+meas tran cm1_early_2_int integ cm1 from=$&from to=$&early
+let cm1_early_2 = cm1_early_2_int / (early - from)
+meas tran cm2_early_2_int integ cm2 from=$&from to=$&early
+let cm2_early_2 = cm2_early_2_int / (early - from)
+meas tran cm1_late_2_int integ cm1 from=$&late to=$&to
+let cm1_late_2 = cm1_late_2_int / (to - late)
+meas tran cm2_late_2_int integ cm2 from=$&late to=$&to
+let cm2_late_2 = cm2_late_2_int / (to - late)
 meas tran cm1_ready_1 find cm1 at=$&ready_1
 meas tran cm2_ready_1 find cm2 at=$&ready_1
 meas tran cm1_ready_2 find cm1 at=$&ready_2
@@ -65,17 +91,21 @@ meas tran cm2_ready_2 find cm2 at=$&ready_2
 * VCM WHILE HELD AND AT READY
 let from = hold_fall_1 - 10n
 let to = hold_fall_1 - 1n
-meas tran vcm_held_1 avg vcm from=$&from to=$&to
+meas tran vcm_held_1_int integ vcm from=$&from to=$&to
+let vcm_held_1 = vcm_held_1_int / (to - from)
 let from = hold_fall_2 - 10n
 let to = hold_fall_2 - 1n
-meas tran vcm_held_2 avg vcm from=$&from to=$&to
+meas tran vcm_held_2_int integ vcm from=$&from to=$&to
+let vcm_held_2 = vcm_held_2_int / (to - from)
 meas tran vcm_ready_1 find vcm at=$&ready_1
 meas tran vcm_ready_2 find vcm at=$&ready_2
 
 * RUNNING
 let from = step_at - 140n
 let to = step_at - 40n
-meas tran running avg supply from=$&from to=$&to
+meas tran running_q0 find v(qvdd) at=$&from
+meas tran running_q1 find v(qvdd) at=$&to
+let running = (running_q1 - running_q0) * 1e-9 / (to - from)
 
 * CODE STEP 0 TO 31 TO 0
 let to = enable_off - 5n
