@@ -13,6 +13,9 @@ source [file join [file dirname [info script]] .. scripts bandpass.tcl]
 # breaks.
 set solver ".option klu"
 
+# The end codes sweep the whole range. Every other code sweeps 0.6 to 1.4 times the
+# previous code's centre, which holds its -3 dB points for any Q above 3 and a step
+# of up to 20 %, at the same 100 points a decade; a peak or edge outside it fails.
 set sweep {
 setplot const
 let code = 0
@@ -27,10 +30,25 @@ while code < 32
   alter ecode3 gain = bit - 2*floor(bit/2)
   let bit = floor(bit/2)
   alter ecode4 gain = bit - 2*floor(bit/2)
-  ac dec 100 $start $stop
+  if (code = 0) | (code = 31)
+    ac dec 100 $start $stop
+  else
+    ac dec 100 $window_start $window_stop
+  end
   let response = v(outp) - v(outn)
   set file = "bp_{$range}_{$&code}.txt"
   wrdata $file response
+
+  let magnitude = mag(response)
+  meas ac peak max magnitude
+  let edge = peak / sqrt(2)
+  meas ac edge_rise when magnitude = $&edge rise=1
+  meas ac edge_fall when magnitude = $&edge fall=1
+  let window_first = 0.6 * sqrt(edge_rise * edge_fall)
+  let window_last = 1.4 * sqrt(edge_rise * edge_fall)
+  set window_start = "$&window_first"
+  set window_stop = "$&window_last"
+
   destroy all
   setplot const
   let code = code + 1
