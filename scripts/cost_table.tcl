@@ -7,25 +7,32 @@ namespace eval cost {}
 
 # RUNS
 # Returns a list of {group run seconds}, where group is the folder path below the
-# configuration's folder without the run's own name.
+# configuration's folder without the run's own name (or the run's name for a run
+# directly below it). A fault's folder starts a whole sign-off of its own whose runs
+# lie below it, so a run folder that holds other run folders is not counted itself.
 proc cost::runs {top} {
     if {![file isdirectory $top]} { error "no sign-off folder $top" }
-    set found {}
+    set folders {}
     set pending [list $top]
     while {[llength $pending]} {
         set pending [lassign $pending folder]
-        set starts [glob -nocomplain -types f -directory $folder *.log.cmd]
-        if {[llength $starts]} {
-            set start [tcl::mathfunc::min {*}[lmap path $starts {file mtime $path}]]
-            set end $start
-            foreach path [glob -nocomplain -types f -directory $folder * .*] {
-                set end [expr {max($end, [file mtime $path])}]
-            }
-            set relative [file split [string range $folder [string length $top] end]]
-            set relative [lrange $relative 1 end]
-            lappend found [list [join [lrange $relative 0 end-1] /] [lindex $relative end] [expr {$end - $start}]]
-        }
+        if {[llength [glob -nocomplain -types f -directory $folder *.log.cmd]]} { lappend folders $folder }
         foreach child [lsort [glob -nocomplain -types d -directory $folder *]] { lappend pending $child }
+    }
+
+    set found {}
+    foreach folder $folders {
+        set inner [lmap other $folders { expr {[string first $folder/ $other] == 0 ? $other : [continue]} }]
+        if {[llength $inner]} { continue }
+        set starts [glob -nocomplain -types f -directory $folder *.log.cmd]
+        set start [tcl::mathfunc::min {*}[lmap path $starts {file mtime $path}]]
+        set end $start
+        foreach path [glob -nocomplain -types f -directory $folder * .*] {
+            set end [expr {max($end, [file mtime $path])}]
+        }
+        set relative [lrange [file split [string range $folder [string length $top] end]] 1 end]
+        set group [expr {[llength $relative] > 1 ? [join [lrange $relative 0 end-1] /] : [lindex $relative 0]}]
+        lappend found [list $group [lindex $relative end] [expr {$end - $start}]]
     }
     return $found
 }

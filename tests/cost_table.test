@@ -63,5 +63,21 @@ test bad_core_count_fails {a garbled core count is an error} -body {
     catch {exec tclsh $script eight basetile $top}
 } -result 1
 
+test fault_wrapper_not_counted {a fault's folder that holds its own runs adds only those runs} -body {
+    set top [makeDirectory wrapper]
+    run_folder $top faults/slip $t0 [expr {$t0 + 50}]
+    run_folder $top faults/slip/run/spec/bench/tt $t0 [expr {$t0 + 30}]
+    run_folder $top faults/slip/run/spec/bench/slow_cold $t0 [expr {$t0 + 40}]
+    lassign [cost::table [list basetile $top] 8] text total
+    list $total [regexp {faults/slip/run/spec/bench\n     - 2\n     - 40\n     - slow_cold\n     - 70} $text] [string match "*   \* - faults\n*" $text]
+} -result {70 1 0}
+
+test top_level_run_named {a run folder directly below the configuration's folder is listed by its name} -body {
+    set top [makeDirectory toplevel]
+    run_folder $top drc $t0 [expr {$t0 + 14}]
+    lassign [cost::table [list ota $top] 8] text total
+    list $total [regexp {   \* - drc\n     - 1\n     - 14\n     - drc\n     - 14} $text]
+} -result {14 1}
+
 cleanupTests
 file delete -force $scratch
