@@ -56,69 +56,4 @@ Cb_gq gq_cm_ctrl 0 1e-21
 Cb_g2 g2_cm_ctrl 0 1e-21
 Cb_g3 g3_cm_ctrl 0 1e-21
 
-* KLU halves the sweeps' time with the same margins; this deck runs no .noise,
-* which KLU breaks.
-.option klu
-
-.control
-set num_threads=1
-set wr_singlescale
-
-foreach high 1 0
-  if $high = 1
-    set range = high
-    alter erange gain = 1
-    alter inext dc = 10u
-  else
-    set range = low
-    alter erange gain = 0
-    alter inext dc = 2.5u
-  end
-  set loops = ( g1 gq g3 g2 )
-  foreach index 1 2 3 4
-    set loop = $loops[$index]
-
-    * the first three share V1: hold all three, then free the one under test
-    if $index < 4
-      foreach other g1 gq g3
-        alter lb_$other = 1e9
-        alter cb_$other = 1
-      end
-      alter lb_$loop = 1e-15
-      alter cb_$loop = 1e-21
-    end
-
-    * voltage injection, then current injection
-    alter vb_$loop acmag = 1
-    ac dec 20 1 1e10
-    set voltage = $curplot
-    alter vb_$loop acmag = 0
-    alter ib_$loop acmag = 1
-    ac dec 20 1 1e10
-    alter ib_$loop acmag = 0
-    let tv = -{$voltage}.v({$loop}_cm_ctrl_ret) / {$voltage}.v(m_{$loop})
-    let iy = i(vb_{$loop})
-    let ti = iy / (1 - iy)
-    let t_{$loop} = (tv * ti - 1) / (tv + ti + 2)
-    set file = "loopinfo__{$range}_{$loop}_alone.txt"
-    wrdata $file t_{$loop}
-    set plot_{$loop} = $curplot
-
-    foreach other g1 gq g3
-      alter lb_$other = 1e-15
-      alter cb_$other = 1e-21
-    end
-  end
-
-  * Three OTAs drive V1, so its node loop is the sum of their return ratios,
-  * each taken with the others held. V2 has G2 alone.
-  let t_node = {$plot_g1}.t_g1 + {$plot_gq}.t_gq + {$plot_g3}.t_g3
-  set file = "loop_pm_{$range}_deg__v1_node.txt"
-  wrdata $file t_node
-  let t_v2 = {$plot_g2}.t_g2
-  set file = "loop_pm_{$range}_deg__v2_node.txt"
-  wrdata $file t_v2
-  destroy all
-end
-.endc
 .end

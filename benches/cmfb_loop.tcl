@@ -8,7 +8,84 @@ loop_bench::cut ota_q ota_q_cut_cm cm_ctrl
 loop_bench::lift spice/biquad.spice biquad biquad_cut_cm \
     Xg1=ota_q_cut_cm:cm_ctrl Xgq=ota_q_cut_cm:cm_ctrl Xg2=ota_cut_cm:cm_ctrl Xg3=ota_cut_cm:cm_ctrl
 
-# RUN
-# V1 and V2 node loops, and each OTA's loop alone, in both ranges
-loop_bench::simulate benches/cmfb_loop.sp
+# KLU halves the sweeps' time with the same margins; no .noise runs here, which KLU breaks.
+set solver ".option klu"
+
+# The holding inductors and capacitors change no DC voltage, so all eight sweeps of a
+# range share one operating point. Each range solves it once by gmin stepping, and its
+# sweeps start from those node voltages, as in biquad_ac.
+set ranges {high 1 10u low 0 2.5u}
+
+proc select {range level next_ib} {
+    return "set range = $range\nalter erange gain = $level\nalter inext dc = $next_ib\n"
+}
+
+# V1 and V2 node loops, and each OTA's loop alone
+set loops {
+set loops = ( g1 gq g3 g2 )
+foreach index 1 2 3 4
+  set loop = $loops[$index]
+
+  * the first three share V1: hold all three, then free the one under test
+  if $index < 4
+    foreach other g1 gq g3
+      alter lb_$other = 1e9
+      alter cb_$other = 1
+    end
+    alter lb_$loop = 1e-15
+    alter cb_$loop = 1e-21
+  end
+
+  * voltage injection, then current injection
+  alter vb_$loop acmag = 1
+  ac dec 20 1 1e10
+  set voltage = $curplot
+  alter vb_$loop acmag = 0
+  alter ib_$loop acmag = 1
+  ac dec 20 1 1e10
+  alter ib_$loop acmag = 0
+  let tv = -{$voltage}.v({$loop}_cm_ctrl_ret) / {$voltage}.v(m_{$loop})
+  let iy = i(vb_{$loop})
+  let ti = iy / (1 - iy)
+  let t_{$loop} = (tv * ti - 1) / (tv + ti + 2)
+  set file = "loopinfo__{$range}_{$loop}_alone.txt"
+  wrdata $file t_{$loop}
+  set plot_{$loop} = $curplot
+
+  foreach other g1 gq g3
+    alter lb_$other = 1e-15
+    alter cb_$other = 1e-21
+  end
+end
+
+* Three OTAs drive V1, so its node loop is the sum of their return ratios,
+* each taken with the others held. V2 has G2 alone.
+let t_node = {$plot_g1}.t_g1 + {$plot_gq}.t_gq + {$plot_g3}.t_g3
+set file = "loop_pm_{$range}_deg__v1_node.txt"
+wrdata $file t_node
+let t_v2 = {$plot_g2}.t_g2
+set file = "loop_pm_{$range}_deg__v2_node.txt"
+wrdata $file t_v2
+}
+
+set folder [loop_bench::setting SIGNOFF_DIR]
+foreach old [glob -nocomplain -directory $folder loop_*.txt loopinfo_*.txt seed_*.txt] { file delete $old }
+
+# SEEDS
+set control ""
+foreach {range level next_ib} $ranges {
+    append control [select $range $level $next_ib] "op\nwrnodev seed_$range.txt\n"
+}
+loop_bench::run seed [loop_bench::compose benches/cmfb_loop.sp "$solver\n.option noopiter" $control]
+
+# LOOPS
+foreach {range level next_ib} $ranges {
+    # KLU cannot add a nodeset on a probe node (m_*), which only sources and an inductor touch.
+    set nodesets [loop_bench::nodesets [file join $folder seed_$range.txt]]
+    regsub -all -line {^\.nodeset v\(m_[a-z0-9]+\)=.*\n} $nodesets {} nodesets
+    set control "set wr_singlescale\n[select $range $level $next_ib]$loops"
+    set log [loop_bench::run loops_$range [loop_bench::compose benches/cmfb_loop.sp $solver\n$nodesets $control]]
+    puts "${range}_gmin_stepped_sweeps = [regexp -all {Starting dynamic gmin stepping} $log]"
+}
+
 loop_bench::margins {pm_high_deg 2 pm_low_deg 2}
