@@ -57,80 +57,4 @@ Vb_ota_q_bp b_ota_q_bp br_ota_q_bp dc 0 ac 0
 Ia_ota_q_bp 0 a_ota_q_bp dc 0 ac 0
 Ib_ota_q_bp 0 b_ota_q_bp dc 0 ac 0
 
-.control
-set num_threads=1
-set wr_singlescale
-set loops = ( ota_bn ota_bp ota_q_bn ota_q_bp )
-
-* RUNS
-* per range: series and shunt injection, antisymmetric then symmetric (plots ac1 to ac8)
-foreach r 1 2
-  if $r = 2
-    alter Erange gain = 0
-  end
-  foreach run 1 2 3 4
-    foreach k $loops
-      alter Va_$k acmag = 0
-      alter Vb_$k acmag = 0
-      alter Ia_$k acmag = 0
-      alter Ib_$k acmag = 0
-      alter Vb_$k acphase = 0
-      alter Ib_$k acphase = 0
-      if $run = 1
-        alter Va_$k acmag = 1
-        alter Vb_$k acmag = 1
-        alter Vb_$k acphase = 180
-      end
-      if $run = 2
-        alter Ia_$k acmag = 1
-        alter Ib_$k acmag = 1
-        alter Ib_$k acphase = 180
-      end
-      if $run = 3
-        alter Va_$k acmag = 1
-        alter Vb_$k acmag = 1
-      end
-      if $run = 4
-        alter Ia_$k acmag = 1
-        alter Ib_$k acmag = 1
-      end
-    end
-    ac dec 40 1e3 1e10
-  end
-end
-
-* LOOP GAIN
-* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), with the current of each series source
-* read as the driver's current into the load side of the break.
-foreach r 1 2
-  if $r = 1
-    set range = high
-    set pv_d = ac1
-    set pi_d = ac2
-    set pv_c = ac3
-    set pi_c = ac4
-  else
-    set range = low
-    set pv_d = ac5
-    set pi_d = ac6
-    set pv_c = ac7
-    set pi_c = ac8
-  end
-  foreach k $loops
-    setplot $pi_d
-    let tv = -({$pv_d}.ar_{$k} - {$pv_d}.br_{$k})/({$pv_d}.a_{$k} - {$pv_d}.b_{$k})
-    let idrive = i(Vb_$k) - i(Va_$k)
-    let ti = -idrive/(idrive + 2)
-    let T = (tv*ti - 1)/(tv + ti + 2)
-    wrdata loop_pm_{$range}_deg__{$k}_diff.txt T
-
-    setplot $pi_c
-    let tv = -({$pv_c}.ar_{$k} + {$pv_c}.br_{$k})/({$pv_c}.a_{$k} + {$pv_c}.b_{$k})
-    let idrive = -(i(Va_$k) + i(Vb_$k))
-    let ti = -idrive/(idrive + 2)
-    let T = (tv*ti - 1)/(tv + ti + 2)
-    wrdata loop_pm_{$range}_deg__{$k}_cm.txt T
-  end
-end
-.endc
 .end

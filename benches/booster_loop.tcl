@@ -6,7 +6,80 @@ foreach cell {ota ota_q} {
     loop_bench::cut $cell ${cell}_cut_bp pcas_gp pcas_gn
 }
 
-# RUN
-# four loops, differential and CM, in both ranges
-loop_bench::simulate benches/booster_loop.sp
+# The four sweeps of a range change only AC sources, so they share one operating point.
+# Each range solves it once by gmin stepping, and its sweeps start from those node
+# voltages, as in biquad_ac.
+set ranges {high 1 low 0}
+
+# Series and shunt injection, antisymmetric then symmetric (plots ac1 to ac4), then
+# Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2), with the current of each series source
+# read as the driver's current into the load side of the break.
+set loops {
+set wr_singlescale
+set loops = ( ota_bn ota_bp ota_q_bn ota_q_bp )
+foreach run 1 2 3 4
+  foreach k $loops
+    alter Va_$k acmag = 0
+    alter Vb_$k acmag = 0
+    alter Ia_$k acmag = 0
+    alter Ib_$k acmag = 0
+    alter Vb_$k acphase = 0
+    alter Ib_$k acphase = 0
+    if $run = 1
+      alter Va_$k acmag = 1
+      alter Vb_$k acmag = 1
+      alter Vb_$k acphase = 180
+    end
+    if $run = 2
+      alter Ia_$k acmag = 1
+      alter Ib_$k acmag = 1
+      alter Ib_$k acphase = 180
+    end
+    if $run = 3
+      alter Va_$k acmag = 1
+      alter Vb_$k acmag = 1
+    end
+    if $run = 4
+      alter Ia_$k acmag = 1
+      alter Ib_$k acmag = 1
+    end
+  end
+  ac dec 40 1e3 1e10
+end
+
+foreach k $loops
+  setplot ac2
+  let tv = -(ac1.ar_{$k} - ac1.br_{$k})/(ac1.a_{$k} - ac1.b_{$k})
+  let idrive = i(Vb_$k) - i(Va_$k)
+  let ti = -idrive/(idrive + 2)
+  let T = (tv*ti - 1)/(tv + ti + 2)
+  wrdata loop_pm_{$range}_deg__{$k}_diff.txt T
+
+  setplot ac4
+  let tv = -(ac3.ar_{$k} + ac3.br_{$k})/(ac3.a_{$k} + ac3.b_{$k})
+  let idrive = -(i(Va_$k) + i(Vb_$k))
+  let ti = -idrive/(idrive + 2)
+  let T = (tv*ti - 1)/(tv + ti + 2)
+  wrdata loop_pm_{$range}_deg__{$k}_cm.txt T
+end
+}
+
+set folder [loop_bench::setting SIGNOFF_DIR]
+foreach old [glob -nocomplain -directory $folder loop_*.txt loopinfo_*.txt seed_*.txt] { file delete $old }
+
+# SEEDS
+set control ""
+foreach {range level} $ranges {
+    append control "alter Erange gain = $level\nop\nwrnodev seed_$range.txt\n"
+}
+loop_bench::run seed [loop_bench::compose benches/booster_loop.sp ".option noopiter" $control]
+
+# LOOPS
+foreach {range level} $ranges {
+    set nodesets [loop_bench::nodesets [file join $folder seed_$range.txt]]
+    set control "set range = $range\nalter Erange gain = $level\n$loops"
+    set log [loop_bench::run loops_$range [loop_bench::compose benches/booster_loop.sp $nodesets $control]]
+    puts "${range}_gmin_stepped_sweeps = [regexp -all {Starting dynamic gmin stepping} $log]"
+}
+
 loop_bench::margins {pm_high_deg 8 pm_low_deg 8}
