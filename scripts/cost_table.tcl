@@ -3,7 +3,9 @@
 # A run folder is one that holds the command file (*.log.cmd) that signoff writes
 # as the run starts; its time is the folder's last write less that file's.
 
-namespace eval cost {}
+namespace eval cost {
+    variable latest 0
+}
 
 # RUNS
 # Returns a list of {group run seconds}, where group is the folder path below the
@@ -30,6 +32,7 @@ proc cost::runs {top} {
         foreach path [glob -nocomplain -types f -directory $folder * .*] {
             set end [expr {max($end, [file mtime $path])}]
         }
+        set cost::latest [expr {max($cost::latest, $end)}]
         set relative [lrange [file split [string range $folder [string length $top] end]] 1 end]
         set group [expr {[llength $relative] > 1 ? [join [lrange $relative 0 end-1] /] : [lindex $relative 0]}]
         lappend found [list $group [lindex $relative end] [expr {$end - $start}]]
@@ -41,7 +44,6 @@ proc cost::runs {top} {
 proc cost::table {configurations cores} {
     set total 0
     set text ""
-    set latest 0
     foreach {name top} $configurations {
         set runs [runs $top]
         if {![llength $runs]} { error "no run folders under $top" }
@@ -90,6 +92,7 @@ proc cost::main {arguments} {
     puts "host with $cores cores. A run's time is its folder's last write less the command"
     puts "file that signoff writes as the run starts, so it is wall time with every other"
     puts "run of the sign-off sharing the host. Faults appear under their own folders."
+    puts "The last run ended at [clock format $cost::latest -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
     puts ""
     puts [format "All runs together took %d s (%.1f CPU-minutes)." $total [expr {$total / 60.0}]]
     puts -nonewline $text
