@@ -241,3 +241,54 @@ Q apart between the ranges
     5.15 at the end codes of both ranges at the sign-off corners and at most
     5.72 at the crossings (ring-down 5.77 at ss_rc_low). G/GQ still moves by
     about 2 % over the corners, from the tail mirrors and the narrow pair.
+
+System transients over their run time
+    Both system decks ran past their 20-minute time-out on a host two to
+    three times slower than this one, where a run may take 7 minutes. A
+    profile of the time points showed that the CLK edges, through the pin
+    buffers and the sequencer's gates, set most of them, while the ring-down
+    needs a step of only 0.5 ns in the high range and 1 to 2 ns in the low
+    range. Three attempts were made.
+
+    - Step limits from the ring-down, KLU, and window means and currents
+      taken as integrals made both decks 2 to 2.5 times faster (system_high
+      367 to 419 s, system_low 583 to 725 s, each run alone), and were kept.
+      The figures stayed, except the sleep currents, which moved by up to
+      13 % because the sampled mean had been biased; the integral agrees
+      within 1.5 % with a run at a 0.02 ns step.
+    - A sine CLK without breakpoints broke the wake, which came one cycle
+      short with an extra gated pulse, and was dropped.
+    - Source edges of 2 ns, with the controls launched 2.5 ns after the
+      falling CLK edge, saved nothing (288 against 299 s and 493 against
+      487 s) and were dropped.
+
+    ``system_low`` still runs past 7 minutes, and so does ``make``. Splitting
+    each deck into shorter ones would cost about 1.6 times the CPU time,
+    because each part repeats the supply ramp and the wake.
+
+    Two later changes were kept. Magic writes each finger of the drawn OTA
+    as its own transistor, and merging parallel fingers of equal junctions
+    (scripts/merge_fingers.tcl) gives the same figures with half the OTA's
+    transistors. A 2 ns step limit in the low-range deck reads Q 0.008
+    higher and f0 0.03 % lower than 1 ns at tt, and saves about a sixth of
+    the run. The sequencer holds 640 of the low-range deck's 1,700
+    transistors, and its clock gate passes every CLK edge to all 11 flops
+    while READY is high. With that gate held off after READY, a 3.6 us run
+    of ``system_low`` took 16 % less time (8,150 against 8,995 time points,
+    29,621 against 35,646 iterations). A sequencer that stops its own clock
+    while it waits would also keep the clock out of the filter's band. It
+    needs a clock-gate latch, which the sequencer was built without for the
+    sleep current, and is left for the sequencer's flow.
+
+Booster of GQ railed in one mismatch draw
+    Once the drawn OTA's fingers were merged, the mismatch draws moved, and
+    tt sample 3 of ``biquad_ac`` read Q from 9.4 to 12.2 in the low range
+    with 6.3 dB of gain at f0, where the other seven samples read 4.43 to
+    5.60. In that draw the output of GQ's booster_n (ncas_gn) sits at 37 mV
+    instead of 0.91 to 1.04 V, so GQ's NMOS cascodes are off and its
+    transconductance falls by half. Which device of the booster moves it
+    there was not traced. The recorded mismatch sweep had already found a
+    booster CM loop without a 0 dB crossing in every sample. No
+    specification row judges Q under mismatch in CI, and the fix belongs
+    with the CMFB and booster matching work (signoff/pending, mismatch
+    rows).

@@ -213,3 +213,179 @@ with the other blocks on the schematic, unless the row says otherwise.
      - Each OTA has its own supply source in ``bias_startup`` and the 5 %
        band is held on that current.
      - ``bias_startup`` on the extracted ota.
+
+Review of the drawn OTA's landing
+---------------------------------
+
+The landing that drew ``ota`` was read again with a whole ``.ci/run`` on a
+clean clone on another host. Each finding has its fix at the cause and the run
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R9
+     - CI did not fit every host. On a host two to three times slower, the
+       system benches and biquad_ac at slow_cold hit their 20-minute time-out
+       and basetile read SIGNOFF FAIL; one CI cost about 175 CPU-minutes on
+       the landing's host. biquad_ac solved 64 operating points a run by gmin
+       stepping because the direct Newton solve never converged.
+     - serious
+     - Newton was found to diverge from a cold start on the boosted OTAs
+       themselves, not on a floating node or a start-up: one ``ota_q`` wired
+       as GQ, with an ideal IB, fails with the CMFB loop or the booster_p loop
+       closed and converges in 76 iterations with all three loops opened, and
+       its iterates swing by tens of volts (tail 18 V, ncas_gp 40 V). Each
+       ``.ac`` in ngspice starts its operating point from scratch, so
+       ``biquad_ac`` became a command bench that solves code 0 once in each
+       range by gmin stepping and seeds every code of that range with those
+       node voltages; no code then falls back to gmin stepping, and the
+       figures agree with the cold solves within 0.02 %. Its sweeps and
+       ``cmfb_loop``'s run on KLU, which halves them with the same responses,
+       and every code but the end codes sweeps only 0.6 to 1.4 times the
+       previous code's centre. Device evaluation was then about 80 % of every
+       run, and Magic writes each finger of the drawn OTA as its own
+       transistor (292, with dummies, where the schematic has 115 instances
+       with fingers), so the benches simulate Magic's netlist with parallel
+       fingers of equal junctions merged (142 transistors), which gives the
+       same figures at tt (every printed figure of system_high and the loop
+       benches, bias_startup and ota_ac within 0.05 %). The system transients
+       were profiled: the CLK edges through the pin buffers and the sequencer
+       set most of the time points (design failure "System transients over
+       their run time"). ``cmfb_loop`` and ``booster_loop`` seed their sweeps
+       in the same way, ``system_low`` steps at 2 ns, and the booster_n
+       compensation fault is drawn as well as entered, because signoff checks
+       the merged netlist against the schematic.
+     - The last whole CI on a clean clone took 17 min 45 s on 8 cores,
+       and its runs add up to 88.0 CPU-minutes (doc/cost.rst), against
+       139 before. Open: the slowest runs of system_low (663 s) and
+       system_high (423 s) and ``make`` (9 min 0 s) exceed 7 minutes
+       (signoff/pending, run_time_*).
+   * - R10
+     - Q sat apart between the ranges and left its limit at a crossing:
+       ring-down Q 6.543 at ss, -40 C, 1.62 V with R and C low, 5.70 in the
+       high range at fast_hot, 4.61 in the low range at tt.
+     - moderate
+     - The cause was the drawn ota's phase at f0 (a lag in the high range, a
+       lead in the low range), not GQ's range scaling, which measured the
+       same in both ranges. ``ota_q`` now gives GQ a ninth tail unit in the
+       high range (design failure "Q apart between the ranges").
+       Project goal: Q within 4.5 to 5.5 at both end codes of both ranges at
+       the sign-off corners, at most 6.5 at every crossing.
+     - CI: Q 4.68 to 5.15 at the end codes of both ranges at the sign-off
+       corners, ring-down 4.69 to 5.18. ``make crossings``, run before the
+       finger merge (which leaves the figures unchanged at tt): 4.43 to
+       5.72, ring-down at most 5.78 at ss_rc_low. Met.
+   * - R11
+     - The OTA's output CM under mismatch lies -53.0 to +31.8 mV from VCM
+       over 8 samples at tt, and the settled node CM in the tile up to
+       40.8 mV (18.2 mV systematic at the sign-off corners, 53.4 mV at ff,
+       85 C, 1.62 V). The CMFB corrects with about 0.09 mA/V a side against a
+       zero-error current that moves with corner, range and mismatch, and its
+       sense devices are small.
+     - moderate
+     - Recorded with these figures and left for the drawing work that
+       follows the specification: a correcting transconductance several
+       times larger, sense devices sized for matching, redrawn with it.
+     - ``make mismatch``, project rows node_cm_offset_*; open in
+       signoff/pending.
+   * - R12
+     - The drawn OTA is a 408 x 72 um strip (29,408 um2) whose outputs carry
+       106 and 102 fF of wiring. PMOS sources and cascodes and the folding
+       sinks are not interdigitated, and the CMFB resistors have no dummies.
+     - moderate
+     - Recorded with these figures and left for the drawing work that
+       follows the specification: a compact block of about 2:1 with the
+       architecture's matching table in full.
+     - ``make layout``, ota.area_um2, ota.wiring_fF; open.
+   * - R13
+     - At ss, -40 C, 1.98 V the V2 CMFB loop, cut at G2's CM control, has an
+       open-loop pole in the right half plane near DC (return ratio -55,900
+       at 1 Hz), and the loop script refused it.
+     - minor
+     - A return ratio that starts in phase and above unity is taken as an
+       open loop with one right-half-plane pole. The script counts the
+       Nyquist encirclements of -1, requires exactly one counter-clockwise,
+       prints it as ``*_nyquist_ccw`` and gives the margin at the 0 dB
+       crossing; any other count fails as an unstable closed loop. Tested on
+       tests/cases/loop_rhp_pole.txt and on its mirror image.
+     - ``cmfb_loop`` at ss, -40 C, 1.98 V: the V2 node loop reads 70.7 deg
+       with one counter-clockwise encirclement (high range), every loop
+       65.4 deg or more.
+   * - R14
+     - ``ota_ac``, ``booster_loop`` and ``ota_gain`` fed IB from ideal 10 uA
+       and 2.5 uA sources and VCM from an ideal vdd/3, so the locked gain
+       and booster rows were judged at currents the tile never gives
+       (0.58 times typical at slow_cold, 1.54 times at fast_hot).
+     - serious
+     - The three benches take IB and VCM from the ``bias`` cell at the
+       corner and range, and ``signoff/ota.toml`` lists ``bias`` as a
+       schematic cell.
+     - CI on the tile's currents: OTA DC gain 85.6 dB or more in the high
+       range and 87.3 dB in the low range (fast_hot), the drawn OTA alone
+       85.6 dB, booster margins 56.1 deg (high, slow_cold) and 53.95 deg
+       (low, tt). ``make crossings``: 81.5 dB and 52.5 deg. Met.
+
+Review of the third cut's plan
+------------------------------
+
+The plan for the model, the sequencer's flow, the datasheet and the CI budget
+was read against the project as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - M1
+     - A model characterised on ideal IB sources lands tens of percent off
+       in f0 at the corners.
+     - serious
+     - The model's characterisation takes IB and VCM from the ``bias`` cell
+       at the corner and range, as the OTA benches now do (R14).
+     - ``model``, with the model (signoff/pending).
+   * - M2
+     - Most of each node's capacitance (the fixed MIMs and wire loads of
+       ``biquad``) lies in no characterised block and moves with the MIM
+       corner.
+     - serious
+     - Every part of each node's capacitance is measured at the corner.
+     - ``model`` at slow_cold and fast_hot, with the model (signoff/pending).
+   * - M3
+     - The CI budget leaned on reusing one operating point across codes,
+       which ngspice cannot do, left out the model's sweeps, and could be met
+       by raising time-outs.
+     - serious
+     - Cost at its cause (seeded operating points, KLU, step limits), an
+       allotment per bench in signoff/basetile.toml that leaves room for the
+       model and the flow, time-outs unchanged.
+     - Allotments stand beside each bench in signoff/basetile.toml and add
+       up to 90 CPU-minutes with signoff/ota.toml; the last whole CI used
+       88.0 (doc/cost.rst), time-outs unchanged. Two runs still exceed 7
+       minutes (R9).
+   * - M4
+     - A circuit slip moves both sides of the locked model comparison, so
+       model_f0_agreement cannot catch it.
+     - serious
+     - A model-only bench, ``model_alone``, with project rows on the tune and
+       shape windows, and the model fault aimed there.
+     - ``model_alone`` and the model fault, with the model
+       (signoff/pending).
+   * - M5
+     - signoff's tables call a bench "schematic" whenever any of its cells
+       is, and the system decks wrote no wake vectors.
+     - serious
+     - The datasheet's source column comes from a committed map of each
+       bench's netlist, and the system decks write ENABLE, HOLD, READY,
+       node CM and VCM.
+     - doc/datasheet.rst, with the datasheet (signoff/pending, datasheet).

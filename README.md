@@ -25,68 +25,81 @@ every OTA has a continuous-time resistor-averaging CMFB.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (28 minutes
+Every figure below comes from one run of `.ci/run` on a clean clone (17 min 45 s
 on 8 cores), that is one whole `signoff run signoff/basetile.toml` and one
 `signoff run signoff/ota.toml` in ngspice, at tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R
 and C low), with 8 fixed-seed mismatch samples at tt for the code steps. The
 worst value over every corner and every printed line is shown. "Drawn" means
-that each `ota` in the bench is the C-only extraction of the drawn OTA, while
-`ota_q`, the arrays, the bias and the sequencer are schematics with junction
-areas and estimated wire loads. No figure comes from the Verilog-A model, which
-is not built yet.
+that each `ota` in the bench is the C-only extraction of the drawn OTA (Magic's
+netlist with its parallel fingers merged), while `ota_q`, the arrays, the bias
+and the sequencer are schematics with junction areas and estimated wire loads.
+No figure comes from the Verilog-A model, which is not built yet.
 
 | figure | limit | worst | where | bench | netlist |
 |---|---|---|---|---|---|
-| f0 at code 0, high range | at least 25 MHz at tt | 25.79 MHz | tt | biquad_ac | drawn |
-| f0 at code 31, high range | at most 10 MHz at tt | 9.707 MHz | tt | biquad_ac | drawn |
-| f0 at code 0, low range | at least 6.25 MHz at tt | 6.490 MHz | tt | biquad_ac | drawn |
+| f0 at code 0, high range | at least 25 MHz at tt | 25.80 MHz | tt | biquad_ac | drawn |
+| f0 at code 31, high range | at most 10 MHz at tt | 9.711 MHz | tt | biquad_ac | drawn |
+| f0 at code 0, low range | at least 6.25 MHz at tt | 6.489 MHz | tt | biquad_ac | drawn |
 | f0 at code 31, low range | at most 2.5 MHz at tt | 2.450 MHz | tt | biquad_ac | drawn |
-| high range span holds 16 MHz (code 0 / code 31) | at least / at most 16 MHz | 18.04 / 13.18 MHz | slow_cold / fast_hot | biquad_ac | drawn |
-| low range span holds 4 MHz (code 0 / code 31) | at least / at most 4 MHz | 4.512 / 3.343 MHz | slow_cold / fast_hot | biquad_ac | drawn |
-| largest code step, high / low range | 0 to 6 % | 5.53 / 5.49 % | slow_cold | biquad_ac | drawn |
-| largest code step with mismatch, high / low | 0 to 6 % | 5.42 / 5.41 % | tt sample 4 | biquad_ac | drawn |
-| Q at code 0 / 31, high range | 3.5 to 6.5 | 5.68 / 5.26 | fast_hot / slow_cold | biquad_ac | drawn |
-| Q at code 0 / 31, low range | 3.5 to 6.5 | 4.61 / 4.92 | tt | biquad_ac | drawn |
-| OTA DC gain, high / low range | at least 60 dB | 83.3 / 86.0 dB | fast_hot | ota_ac | drawn |
-| drawn OTA alone, DC gain | at least 60 dB | 83.3 dB | fast_hot | ota_gain | drawn |
-| booster loop phase margin, high / low | at least 50 deg | 55.1 / 54.0 deg | slow_cold / tt | booster_loop | drawn |
+| high range span holds 16 MHz (code 0 / code 31) | at least / at most 16 MHz | 18.05 / 13.18 MHz | slow_cold / fast_hot | biquad_ac | drawn |
+| low range span holds 4 MHz (code 0 / code 31) | at least / at most 4 MHz | 4.511 / 3.344 MHz | slow_cold / fast_hot | biquad_ac | drawn |
+| largest code step, high / low range | 0 to 6 % | 5.52 / 5.48 % | slow_cold | biquad_ac | drawn |
+| largest code step with mismatch, high / low | 0 to 6 % | 5.42 / 5.39 % | tt sample 2 | biquad_ac | drawn |
+| Q at code 0 / 31, high range | 3.5 to 6.5 | 4.72 to 5.15 / 4.68 to 4.77 | over the corners | biquad_ac | drawn |
+| Q at code 0 / 31, low range | 3.5 to 6.5 | 4.69 to 4.91 / 5.05 to 5.13 | over the corners | biquad_ac | drawn |
+| OTA DC gain, high / low range | at least 60 dB | 85.6 / 87.3 dB | fast_hot | ota_ac | drawn |
+| drawn OTA alone, DC gain | at least 60 dB | 85.6 dB | fast_hot | ota_gain | drawn |
+| booster loop phase margin, high / low | at least 50 deg | 56.1 / 53.95 deg | slow_cold / tt | booster_loop | drawn |
 | CMFB node loop phase margin, high / low | at least 55 deg | 62.9 / 60.2 deg | fast_hot | cmfb_loop | drawn |
-| OTA start-up, slowest case | at most 150 ns | 139.4 ns | slow_cold | bias_startup | drawn |
-| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 270.7 / 890.7 ns | slow_cold | system_high, system_low | drawn |
-| CM at READY against settled, high / low range | at most 10 mV | 1.89 / 1.14 mV | slow_cold | system_high, system_low | drawn |
-| sleep current, high / low range | at most 2 uA | 0.628 / 0.655 uA | fast_hot | system_high, system_low | drawn |
-| supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.817 / 0.246 mA | tt | system_high, system_low | drawn |
-| Q from the ring-down, high / low range | 3.5 to 6.5 | 5.70 / 4.61 | fast_hot / slow_cold | system_high, system_low | drawn |
-| wake, high range (stretch) | at most 150 ns | 270.7 ns (missed) | slow_cold | system_high | drawn |
+| OTA start-up, slowest case | at most 150 ns | 139.6 ns | slow_cold | bias_startup | drawn |
+| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 270.8 / 890.7 ns | slow_cold | system_high, system_low | drawn |
+| CM at READY against settled, high / low range | at most 10 mV | 1.88 / 1.15 mV | slow_cold | system_high, system_low | drawn |
+| sleep current, high / low range | at most 2 uA | 0.627 / 0.662 uA | fast_hot | system_high, system_low | drawn |
+| supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.820 / 0.246 mA | tt | system_high, system_low | drawn |
+| Q from the ring-down, high / low range | 3.5 to 6.5 | 4.77 to 5.18 / 4.69 to 4.93 | over the corners | system_high, system_low | drawn |
+| wake, high range (stretch) | at most 150 ns | 270.8 ns (missed) | slow_cold | system_high | drawn |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | sequencer_tb | RTL |
 
 The project holds these goals of its own beside the specification's rows:
 
 | goal | bound | worst | where | bench |
 |---|---|---|---|---|
-| CM at READY against settled, high / low | at most 5 mV | 1.89 / 1.14 mV | slow_cold | system_high, system_low |
-| slope of the node CM in the settled window, high / low | at most 20 mV/us | 0.98 / 9.19 mV/us | slow_cold | system_high, system_low |
+| CM at READY against settled, high / low | at most 5 mV | 1.88 / 1.15 mV | slow_cold | system_high, system_low |
+| slope of the node CM in the settled window, high / low | at most 20 mV/us | 0.80 / 9.21 mV/us | slow_cold | system_high, system_low |
 | settled node CM against VCM, high / low | at most 10 mV | 18.2 / 18.2 mV (missed) | slow_cold / fast_hot | system_high, system_low |
 | VCM at READY against settled, high / low | at most 1 mV | 0.22 / 0.03 mV | slow_cold | system_high, system_low |
-| sleep current | at most 1 uA | 0.655 uA | fast_hot | system_high, system_low |
+| sleep current | at most 1 uA | 0.662 uA | fast_hot | system_high, system_low |
 | array bit weights against the code span | 0.97 to 1.03 | 0.9997 to 1.0028 | fast_hot | cap_array_ac |
-| OTA start-up, high range, inside the interface rule | at most 50 ns at slow_cold | 83.7 ns (missed) | slow_cold | bias_startup |
+| OTA start-up, high range, inside the interface rule | at most 50 ns at slow_cold | 83.6 ns (missed) | slow_cold | bias_startup |
+| one run of a bench | at most 7 minutes | 663 s (missed) | system_low at slow_cold | all |
+| all runs of one CI | at most 90 CPU-minutes | 88.0 | the run above | all |
+
+The cost of that sign-off is in doc/cost.rst, written by `make cost` from its
+run folders: each bench's slowest run, its number of runs and the sum. Two
+benches run past 7 minutes there, system_low (663 s at slow_cold) and
+system_high (423 s at tt), so on a host three times slower they would come
+close to their 20-minute time-out; the causes and the attempts are in
+doc/design_failures.rst ("System transients over their run time").
 
 Outside CI, `make crossings` ran each block's shortest bench at four crossed
 corners and `make mismatch` ran the system benches, ota_ac and booster_loop
-with 8 fixed seeds at tt (doc/crossings.rst, doc/mismatch.rst). Every wake,
-sleep and supply figure holds there. Four cases miss and are listed in
-`signoff/pending`: the V2 CM loop at ss, -40 C, 1.98 V has an unstable open
-loop and gets no margin (its closed loop settles), the ring-down Q reads 6.543
-at ss with R and C low, one booster CM loop per mismatch sample has no 0 dB
-crossing, and the OTA's output CM lies up to 53 mV from VCM under mismatch.
+with 8 fixed seeds at tt (doc/crossings.rst, doc/mismatch.rst). Both ran before
+the drawn OTA's fingers were merged, which leaves the figures at the corners
+unchanged but moves the mismatch draws. At the crossings every wake, sleep,
+supply, gain, loop and Q figure holds; the settled node CM reaches 53.4 mV at
+ff, 85 C, 1.62 V, and the high-range start-up 63.0 ns at ss with R and C low,
+against the project's goals. Under mismatch one booster CM loop per sample has
+no 0 dB crossing and the OTA's output CM lies up to 53 mV from VCM. In CI's
+mismatch samples of biquad_ac, sample 3 reads Q up to 12.2 in the low range,
+because GQ's booster_n output rails; Q is judged at the corners only. Each of
+these stays in `signoff/pending`.
 
 The drawn OTA covers 29,408 um2 (ota.area_um2) and its extraction holds
 1,979 fF of wiring capacitance (ota.wiring_fF); Magic and KLayout find no DRC
 error and netgen matches it to its schematic. The open items, among them the
-two missed goals, the Verilog-A model and the sequencer's OpenROAD flow, are
-listed with their reasons in `signoff/pending`.
+missed goals, the Verilog-A model, the sequencer's OpenROAD flow and the
+datasheet, are listed with their reasons in `signoff/pending`.
 
 ## The drawn OTA
 
@@ -100,7 +113,14 @@ booster and CMFB pairs have dummies, and every MIM sits over the upper row.
 `make layout` writes `build/layout/ota.gds`; `signoff/ota.toml` checks it
 (Magic and KLayout DRC, netgen LVS, C-only extraction, DC gain of the drawn OTA
 alone at every corner), and `signoff/basetile.toml` gives `ota` its layout, so
-every bench that holds an `ota` simulates the extraction.
+every bench that holds an `ota` simulates the extraction. Magic writes each
+finger as its own transistor (292 with the dummies), so `make layout` takes
+Magic's netlist through `signoff extract` and merges parallel fingers of equal
+junctions into one instance with `m` and `mult` (scripts/merge_fingers.tcl, 142
+transistors). The benches simulate that netlist, which signoff checks against
+the schematic. Against the finger-by-finger netlist at tt, every printed figure
+of system_high, booster_loop and cmfb_loop came out the same and those of
+bias_startup and ota_ac within 0.05 %.
 
 ![layout of the drawn OTA](doc/layout.png)
 
@@ -120,9 +140,12 @@ make test     # the project's tests: measurement scripts, loop cut, tables, sequ
 
 `make` ends with a table of the tile's figures at tt in both ranges (wake, CM
 at READY, f0 and Q from the ring-down, supply and sleep current), read from the
-two whole-tile runs under `build/tile`.
+two whole-tile runs under `build/tile`. On a clean clone on 8 cores it took
+9 min 0 s, set by system_low, against the project's goal of 7 minutes
+(signoff/pending).
 
-`make signoff` runs the whole sign-off of both configurations. `.ci/run`
+`make signoff` runs the whole sign-off of both configurations, and `make cost`
+then writes doc/cost.rst from its run folders. `.ci/run`
 installs what it needs and runs the build, the tests and every configuration in
 `signoff/`. Two recorded sweeps run outside CI and write their tables into
 `doc/`, failures too:
@@ -169,8 +192,8 @@ its reason.
 | layout/ | the drawn OTA's Magic script and its make fragment |
 | rtl/ | sequencer.sv and its make fragment |
 | benches/ | ngspice decks and command benches of the sign-off |
-| scripts/ | synthesis, gate netlist writer, loop cut, measurement post-processors, tables |
+| scripts/ | synthesis, gate netlist writer, loop cut, finger merge, measurement post-processors, tables, sign-off cost |
 | signoff/ | configurations, locked limits, open list |
 | sweeps/ | configurations of the recorded crossing and mismatch sweeps |
 | tests/ | tests of the scripts, the sequencer bench, planted faults |
-| doc/ | design review, design failures, crossings, mismatch, layout picture |
+| doc/ | design review, design failures, crossings, mismatch, sign-off cost, layout picture |
