@@ -78,9 +78,10 @@ The project holds these goals of its own beside the specification's rows:
 The cost of that sign-off is in doc/cost.rst, written by `make cost` from its
 run folders: each bench's slowest run, its number of runs and the sum. Two
 benches run past 7 minutes there, system_low (663 s at slow_cold) and
-system_high (423 s at tt), so on a host three times slower they would come
-close to their 20-minute time-out; the causes and the attempts are in
-doc/design_failures.rst ("System transients over their run time").
+system_high (423 s at tt), so on a host three times slower both would still
+hit their 20-minute time-out (system_low would need about 33 minutes). The
+causes and the attempts are in doc/design_failures.rst ("System transients
+over their run time").
 
 Outside CI, `make crossings` ran each block's shortest bench at four crossed
 corners and `make mismatch` ran the system benches, ota_ac and booster_loop
