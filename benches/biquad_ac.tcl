@@ -44,8 +44,9 @@ while code < 32
   let edge = peak / sqrt(2)
   meas ac edge_rise when magnitude = $&edge rise=1
   meas ac edge_fall when magnitude = $&edge fall=1
-  let window_first = 0.6 * sqrt(edge_rise * edge_fall)
-  let window_last = 1.4 * sqrt(edge_rise * edge_fall)
+  let centre = sqrt(edge_rise * edge_fall)
+  let window_first = 0.6 * centre
+  let window_last = 1.4 * centre
   set window_start = "$&window_first"
   set window_stop = "$&window_last"
 
@@ -57,25 +58,12 @@ end
 
 set folder [loop_bench::setting SIGNOFF_DIR]
 foreach old [glob -nocomplain -directory $folder bp_*.txt seed_*.txt] { file delete $old }
-set ranges {high 1 10u 2e6 100e6 low 0 2.5u 0.5e6 25e6}
 
-proc select {range level next_ib start stop} {
-    return "set range = $range\nset start = $start\nset stop = $stop\nalter erange gain = $level\nalter inext dc = $next_ib\n"
+# CODE 0 SEEDS EVERY CODE OF ITS RANGE
+set selects {}
+foreach {range level next_ib start stop} {high 1 10u 2e6 100e6 low 0 2.5u 0.5e6 25e6} {
+    dict set selects $range "set range = $range\nset start = $start\nset stop = $stop\nalter erange gain = $level\nalter inext dc = $next_ib\n"
 }
-
-# SEEDS AT CODE 0
-set control ""
-foreach {range level next_ib start stop} $ranges {
-    append control [select $range $level $next_ib $start $stop] "op\nwrnodev seed_$range.txt\n"
-}
-loop_bench::run seed [loop_bench::compose benches/biquad_ac.sp "$solver\n.option noopiter" $control]
-
-# ALL CODES
-foreach {range level next_ib start stop} $ranges {
-    set nodesets [loop_bench::nodesets [file join $folder seed_$range.txt]]
-    set control "set wr_singlescale\n[select $range $level $next_ib $start $stop]$sweep"
-    set log [loop_bench::run ac_$range [loop_bench::compose benches/biquad_ac.sp $solver\n$nodesets $control]]
-    puts "${range}_gmin_stepped_codes = [regexp -all {Starting dynamic gmin stepping} $log]"
-}
+loop_bench::seeded benches/biquad_ac.sp $solver $selects ac "set wr_singlescale\n$sweep" codes
 
 if {[catch {bandpass::main $folder} message]} { loop_bench::fail "bandpass: $message" }

@@ -6,10 +6,9 @@ foreach cell {ota ota_q} {
     loop_bench::cut $cell ${cell}_cut_bp pcas_gp pcas_gn
 }
 
-# The four sweeps of a range change only AC sources, so they share one operating point.
-# Each range solves it once by gmin stepping, and its sweeps start from those node
-# voltages, as in biquad_ac.
-set ranges {high 1 low 0}
+# The four sweeps of a range change only AC sources, so they share one operating point
+# (loop_bench::seeded).
+set selects {high "set range = high\nalter Erange gain = 1\n" low "set range = low\nalter Erange gain = 0\n"}
 
 # Series and shunt injection, antisymmetric then symmetric (plots ac1 to ac4), then
 # Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2), with the current of each series source
@@ -25,23 +24,18 @@ foreach run 1 2 3 4
     alter Ib_$k acmag = 0
     alter Vb_$k acphase = 0
     alter Ib_$k acphase = 0
-    if $run = 1
+    if ($run = 1) | ($run = 3)
       alter Va_$k acmag = 1
       alter Vb_$k acmag = 1
+    else
+      alter Ia_$k acmag = 1
+      alter Ib_$k acmag = 1
+    end
+    if $run = 1
       alter Vb_$k acphase = 180
     end
     if $run = 2
-      alter Ia_$k acmag = 1
-      alter Ib_$k acmag = 1
       alter Ib_$k acphase = 180
-    end
-    if $run = 3
-      alter Va_$k acmag = 1
-      alter Vb_$k acmag = 1
-    end
-    if $run = 4
-      alter Ia_$k acmag = 1
-      alter Ib_$k acmag = 1
     end
   end
   ac dec 40 1e3 1e10
@@ -66,20 +60,6 @@ end
 
 set folder [loop_bench::setting SIGNOFF_DIR]
 foreach old [glob -nocomplain -directory $folder loop_*.txt loopinfo_*.txt seed_*.txt] { file delete $old }
-
-# SEEDS
-set control ""
-foreach {range level} $ranges {
-    append control "alter Erange gain = $level\nop\nwrnodev seed_$range.txt\n"
-}
-loop_bench::run seed [loop_bench::compose benches/booster_loop.sp ".option noopiter" $control]
-
-# LOOPS
-foreach {range level} $ranges {
-    set nodesets [loop_bench::nodesets [file join $folder seed_$range.txt]]
-    set control "set range = $range\nalter Erange gain = $level\n$loops"
-    set log [loop_bench::run loops_$range [loop_bench::compose benches/booster_loop.sp $nodesets $control]]
-    puts "${range}_gmin_stepped_sweeps = [regexp -all {Starting dynamic gmin stepping} $log]"
-}
+loop_bench::seeded benches/booster_loop.sp "" $selects loops $loops sweeps
 
 loop_bench::margins {pm_high_deg 8 pm_low_deg 8}

@@ -12,12 +12,10 @@ loop_bench::lift spice/biquad.spice biquad biquad_cut_cm \
 set solver ".option klu"
 
 # The holding inductors and capacitors change no DC voltage, so all eight sweeps of a
-# range share one operating point. Each range solves it once by gmin stepping, and its
-# sweeps start from those node voltages, as in biquad_ac.
-set ranges {high 1 10u low 0 2.5u}
-
-proc select {range level next_ib} {
-    return "set range = $range\nalter erange gain = $level\nalter inext dc = $next_ib\n"
+# range share one operating point (loop_bench::seeded).
+set selects {}
+foreach {range level next_ib} {high 1 10u low 0 2.5u} {
+    dict set selects $range "set range = $range\nalter erange gain = $level\nalter inext dc = $next_ib\n"
 }
 
 # V1 and V2 node loops, and each OTA's loop alone
@@ -71,21 +69,7 @@ wrdata $file t_v2
 set folder [loop_bench::setting SIGNOFF_DIR]
 foreach old [glob -nocomplain -directory $folder loop_*.txt loopinfo_*.txt seed_*.txt] { file delete $old }
 
-# SEEDS
-set control ""
-foreach {range level next_ib} $ranges {
-    append control [select $range $level $next_ib] "op\nwrnodev seed_$range.txt\n"
-}
-loop_bench::run seed [loop_bench::compose benches/cmfb_loop.sp "$solver\n.option noopiter" $control]
-
-# LOOPS
-foreach {range level next_ib} $ranges {
-    # KLU cannot add a nodeset on a probe node (m_*), which only sources and an inductor touch.
-    set nodesets [loop_bench::nodesets [file join $folder seed_$range.txt]]
-    regsub -all -line {^\.nodeset v\(m_[a-z0-9]+\)=.*\n} $nodesets {} nodesets
-    set control "set wr_singlescale\n[select $range $level $next_ib]$loops"
-    set log [loop_bench::run loops_$range [loop_bench::compose benches/cmfb_loop.sp $solver\n$nodesets $control]]
-    puts "${range}_gmin_stepped_sweeps = [regexp -all {Starting dynamic gmin stepping} $log]"
-}
+# The probe nodes m_* are touched only by sources and an inductor.
+loop_bench::seeded benches/cmfb_loop.sp $solver $selects loops "set wr_singlescale\n$loops" sweeps {m_[a-z0-9]+}
 
 loop_bench::margins {pm_high_deg 2 pm_low_deg 2}

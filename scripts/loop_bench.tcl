@@ -132,6 +132,28 @@ proc loop_bench::nodesets {path} {
     return $text
 }
 
+# SEEDED RUNS
+# ngspice solves a fresh operating point for every analysis, from a cold start where
+# Newton diverges on the boosted OTAs. Where every analysis of a range shares one
+# operating point, seed.sp solves it once per range by gmin stepping, and each range's
+# deck NAME_RANGE.sp starts $body from those node voltages as nodesets. $selects maps
+# each range to the control lines that set it up. KLU cannot add a nodeset on a node
+# that only sources and inductors touch; $drop is a pattern for such node names. Prints
+# how many analyses of each range still fell back to gmin stepping.
+proc loop_bench::seeded {deck extra selects name body label {drop ""}} {
+    set folder [setting SIGNOFF_DIR]
+    set control ""
+    dict for {range select} $selects { append control $select "op\nwrnodev seed_$range.txt\n" }
+    run seed [compose $deck "$extra\n.option noopiter" $control]
+
+    dict for {range select} $selects {
+        set text [nodesets [file join $folder seed_$range.txt]]
+        if {$drop ne ""} { regsub -all -line "^\\.nodeset v\\($drop\\)=.*\n" $text {} text }
+        set log [run ${name}_$range [compose $deck $extra\n$text $select$body]]
+        puts "${range}_gmin_stepped_$label = [regexp -all {Starting dynamic gmin stepping} $log]"
+    }
+}
+
 # MARGINS
 # Prints what loopgain.tcl prints, and fails unless each figure came out as
 # often as expected.
