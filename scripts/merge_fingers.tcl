@@ -65,10 +65,10 @@ proc merge::netlist {text} {
         lassign $device name drain gate source bulk model parameters
         set drain_end [list $drain [dict get $parameters ad] [dict get $parameters pd]]
         set source_end [list $source [dict get $parameters as] [dict get $parameters ps]]
-        if {[lsort [list $drain_end $source_end]] ne [list $drain_end $source_end]} {
+        set ends [lsort [list $drain_end $source_end]]
+        if {$ends ne [list $drain_end $source_end]} {
             set device [list $name $source $gate $drain $bulk $model [swapped $parameters]]
         }
-        set ends [lsort [list $drain_end $source_end]]
         set key [list $model $gate $bulk {*}$ends [dict get $parameters w] [dict get $parameters l]]
         if {![dict exists $groups $key]} { lappend order $key }
         dict lappend groups $key $device
