@@ -81,7 +81,7 @@ What held
 Cases that miss
 ---------------
 
-These stay in signoff/pending under keys of their own.
+These stay in signoff/pending under the project's goal rows.
 
 - ff_hot_1v62, settled node CM against VCM
   (``basetile:spec:node_cm_offset_high``, a project goal): 53.4 mV; ota_ac

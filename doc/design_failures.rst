@@ -290,5 +290,4 @@ Booster of GQ railed in one mismatch draw
     there was not traced. The recorded mismatch sweep had already found a
     booster CM loop without a 0 dB crossing in every sample. No
     specification row judges Q under mismatch in CI, and the fix belongs
-    with the CMFB and booster matching work (signoff/pending, mismatch
-    rows).
+    with the CMFB and booster matching work (doc/mismatch.rst).

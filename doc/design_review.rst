@@ -262,11 +262,11 @@ that shows it.
        in the same way, ``system_low`` steps at 2 ns, and the booster_n
        compensation fault is drawn as well as entered, because signoff checks
        the merged netlist against the schematic.
-     - The last whole CI on a clean clone took 17 min 45 s on 8 cores,
-       and its runs add up to 88.0 CPU-minutes (doc/cost.rst), against
-       139 before; a later CI of the same benches took 91.1. Open: the slowest runs of system_low (663 s) and
-       system_high (423 s) and ``make`` (9 min 0 s) exceed 7 minutes
-       (signoff/pending, run_time_*).
+     - A whole CI on a clean clone took 17 min 45 s on 8 cores, and its
+       runs add up to 88.0 CPU-minutes (doc/cost.rst), against 139 before;
+       a later CI of the same benches took 91.1. Open: the slowest runs of
+       system_low (663 s) and system_high (423 s) and ``make`` (9 min 0 s)
+       exceed 7 minutes (README, goals).
    * - R10
      - Q sat apart between the ranges and left its limit at a crossing:
        ring-down Q 6.543 at ss, -40 C, 1.62 V with R and C low, 5.70 in the
@@ -388,4 +388,4 @@ was read against the project as it stood.
      - The datasheet's source column comes from a committed map of each
        bench's netlist, and the system decks write ENABLE, HOLD, READY,
        node CM and VCM.
-     - doc/datasheet.rst, with the datasheet (signoff/pending, datasheet).
+     - doc/datasheet.rst, with the datasheet; not written yet.

@@ -32,9 +32,9 @@ What held
 What misses
 -----------
 
-These stay in signoff/pending under keys of their own.
+No sign-off row judges these samples, so the misses are recorded here.
 
-- Booster CM loops (``mismatch_booster_cm_loops``). In every sample one
+- Booster CM loops. In every sample one
   booster's CM loop has no 0 dB crossing, so booster_loop stops there and
   prints no margin. The loop bench stops at the first such loop, so the
   loops after it in a sample were not read.
@@ -78,7 +78,7 @@ These stay in signoff/pending under keys of their own.
   the booster's CM node is no longer held at its reference. Longer and
   wider sense pairs, or a sense tail with more range, are the next step, and
   the drawn ota must be redrawn with them.
-- OTA output CM alone (``mismatch_ota_cm_error``). The OTA in the ota_ac
+- OTA output CM alone. The OTA in the ota_ac
   fixture settles -20.7, 26.2, -33.1, -23.5, -53.0, 14.8, -19.1 and
   31.8 mV from VCM in samples 1 to 8 (2.2 mV without mismatch). The sweep
   row bounds only the upper side (at most 10 mV), so the table marks three

@@ -93,14 +93,16 @@ ff, 85 C, 1.62 V, and the high-range start-up 63.0 ns at ss with R and C low,
 against the project's goals. Under mismatch one booster CM loop per sample has
 no 0 dB crossing and the OTA's output CM lies up to 53 mV from VCM. In CI's
 mismatch samples of biquad_ac, sample 3 reads Q up to 12.2 in the low range,
-because GQ's booster_n output rails; Q is judged at the corners only. Each of
-these stays in `signoff/pending`.
+because GQ's booster_n output rails; Q is judged at the corners only. The two
+crossing misses stay in `signoff/pending` under the goal rows; no sign-off row
+judges the mismatch samples, so those misses are recorded in doc/mismatch.rst
+and doc/design_failures.rst.
 
 The drawn OTA covers 29,408 um2 (ota.area_um2) and its extraction holds
 1,979 fF of wiring capacitance (ota.wiring_fF); Magic and KLayout find no DRC
 error and netgen matches it to its schematic. The open items, among them the
-missed goals, the Verilog-A model, the sequencer's OpenROAD flow and the
-datasheet, are listed with their reasons in `signoff/pending`.
+missed goals, the Verilog-A model and the sequencer's OpenROAD flow, are listed
+with their reasons in `signoff/pending`. The datasheet is not written yet.
 
 ## The drawn OTA
 
@@ -142,8 +144,8 @@ make test     # the project's tests: measurement scripts, loop cut, tables, sequ
 `make` ends with a table of the tile's figures at tt in both ranges (wake, CM
 at READY, f0 and Q from the ring-down, supply and sleep current), read from the
 two whole-tile runs under `build/tile`. On a clean clone on 8 cores it took
-9 min 0 s, set by system_low, against the project's goal of 7 minutes
-(signoff/pending).
+9 min 0 s, set by system_low, against the project's goal of 7 minutes, which
+it misses (doc/design_failures.rst, "System transients over their run time").
 
 `make signoff` runs the whole sign-off of both configurations, and `make cost`
 then writes doc/cost.rst from its run folders. `.ci/run`
