@@ -25,8 +25,8 @@ every OTA has a continuous-time resistor-averaging CMFB.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (17 min 45 s
-on 8 cores), that is one whole `signoff run signoff/basetile.toml` and one
+Every figure below comes from one run of `.ci/run` on a clean clone of commit
+6f27972, which ended at 00:53 UTC on 2026-12-24 (17 min 45 s on 8 cores), that is one whole `signoff run signoff/basetile.toml` and one
 `signoff run signoff/ota.toml` in ngspice, at tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R
 and C low), with 8 fixed-seed mismatch samples at tt for the code steps. The
@@ -73,7 +73,7 @@ The project holds these goals of its own beside the specification's rows:
 | array bit weights against the code span | 0.97 to 1.03 | 0.9997 to 1.0028 | fast_hot | cap_array_ac |
 | OTA start-up, high range, inside the interface rule | at most 50 ns at slow_cold | 83.6 ns (missed) | slow_cold | bias_startup |
 | one run of a bench | at most 7 minutes | 663 s (missed) | system_low at slow_cold | all |
-| all runs of one CI | at most 90 CPU-minutes | 88.0 (91.1 in a later CI of the same benches, missed) | the run above | all |
+| all runs of one CI | at most 90 CPU-minutes | 88.0 (91.1 in the CI of 3221a05, same benches, missed) | the run above | all |
 
 The cost of that sign-off is in doc/cost.rst, written by `make cost` from its
 run folders: each bench's slowest run, its number of runs and the sum. Two
