@@ -264,7 +264,7 @@ that shows it.
        the merged netlist against the schematic.
      - A whole CI on a clean clone took 17 min 45 s on 8 cores, and its
        runs add up to 88.0 CPU-minutes (doc/cost.rst), against 139 before;
-       a later CI of the same benches took 91.1. Open: the slowest runs of
+       later CIs of the same benches took 91.1 and 93.8. Open: the slowest runs of
        system_low (663 s) and system_high (423 s) and ``make`` (9 min 0 s)
        exceed 7 minutes (README, goals).
    * - R10
@@ -371,8 +371,8 @@ was read against the project as it stood.
        model and the flow, time-outs unchanged.
      - Allotments stand beside each bench in signoff/basetile.toml and add
        up to 90 CPU-minutes with signoff/ota.toml; one whole CI used 88.0
-       (doc/cost.rst) and a later one 91.1, so the budget holds without
-       margin. Time-outs unchanged. Two runs still exceed 7 minutes (R9).
+       (doc/cost.rst) and later ones 91.1 and 93.8, so the budget is not
+       held. Time-outs unchanged. Two runs still exceed 7 minutes (R9).
    * - M4
      - A circuit slip moves both sides of the locked model comparison, so
        model_f0_agreement cannot catch it.

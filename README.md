@@ -73,7 +73,7 @@ The project holds these goals of its own beside the specification's rows:
 | array bit weights against the code span | 0.97 to 1.03 | 0.9997 to 1.0028 | fast_hot | cap_array_ac |
 | OTA start-up, high range, inside the interface rule | at most 50 ns at slow_cold | 83.6 ns (missed) | slow_cold | bias_startup |
 | one run of a bench | at most 7 minutes | 663 s (missed) | system_low at slow_cold | all |
-| all runs of one CI | at most 90 CPU-minutes | 88.0 (91.1 in the CI of 3221a05, same benches, missed) | the run above | all |
+| all runs of one CI | at most 90 CPU-minutes | 88.0 (91.1 and 93.8 in the CIs of 3221a05 and de02c89, same benches, missed) | the run above | all |
 
 The cost of that sign-off is in doc/cost.rst, written by `make cost` from its
 run folders: each bench's slowest run, its number of runs and the sum. Two
