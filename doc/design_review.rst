@@ -264,9 +264,9 @@ that shows it.
        the merged netlist against the schematic.
      - A whole CI on a clean clone took 17 min 45 s on 8 cores, and its
        runs add up to 88.0 CPU-minutes (doc/cost.rst), against 139 before;
-       later CIs of the same benches took 91.1 and 93.8. Open: the slowest runs of
-       system_low (663 s) and system_high (423 s) and ``make`` (9 min 0 s)
-       exceed 7 minutes (README, goals).
+       later CIs of the same benches took 91.1 and 93.8. Open: the slowest
+       runs of system_low (663 s) and system_high (423 s) and ``make``
+       (9 min 0 s) exceed 7 minutes (README, goals).
    * - R10
      - Q sat apart between the ranges and left its limit at a crossing:
        ring-down Q 6.543 at ss, -40 C, 1.62 V with R and C low, 5.70 in the
