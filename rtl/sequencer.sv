@@ -1,4 +1,4 @@
-// Wake-up sequencer of basetile, clocked through one gate at the CLK pin.
+// Wake-up sequencer of basetile, clocked through a gate at the CLK pin and an idle clock gate.
 module sequencer #(
     parameter int HIGH_BIAS_CYCLES = 5,
     parameter int HIGH_SETTLE_CYCLES = 8,
@@ -31,19 +31,39 @@ module sequencer #(
 
     state_t state;
     logic [WIDTH-1:0] count;
-    logic gated_clock;
+    logic enabled_clock;  // CLK while ENABLE is high
+    logic clock_needed;
+    logic gated_clock;    // clock of every flip-flop
     logic range_changed;
 
     // PIN CLOCK GATE
     // ENABLE is launched on the falling edge of CLK, so a plain AND passes only whole pulses.
     // The cell is placed by hand to keep synthesis from moving or merging it.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__and2_1 clock_gate (.A(CLK), .B(ENABLE), .X(gated_clock));
+    sky130_fd_sc_hd__and2_1 clock_gate (.A(CLK), .B(ENABLE), .X(enabled_clock));
 `else
-    assign gated_clock = CLK & ENABLE;
+    assign enabled_clock = CLK & ENABLE;
 `endif
 
+    // IDLE CLOCK GATE
+    // The flip-flops' clock stops while READY holds and restarts when RANGE moves. RANGE changes
+    // only while CLK is low, where the latch is open, so the edge that follows reaches the
+    // flip-flops. In sleep the latch sees only the static low of the pin gate.
     assign range_changed = RANGE != RANGE_Q;
+    assign clock_needed = !READY || range_changed;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 idle_gate (.CLK(enabled_clock), .GATE(clock_needed), .GCLK(gated_clock));
+`else
+    logic clock_needed_latched;
+
+    always_latch begin
+        if (!enabled_clock)
+            clock_needed_latched = clock_needed;
+    end
+
+    assign gated_clock = enabled_clock & clock_needed_latched;
+`endif
 
     // STATE MACHINE
     always_ff @(posedge gated_clock or negedge ENABLE) begin

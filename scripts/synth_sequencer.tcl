@@ -24,13 +24,18 @@ check -assert
 tee -o $build/sequencer/sequencer_stat.txt stat -liberty $liberty
 
 # CLOCK STRUCTURE
-# CLK may reach the flip-flops only through the one and2 with ENABLE, and ENABLE is the only
-# reset, because the sleep current budget has room for neither a clock gate latch nor a synchroniser.
-select -assert-none t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__sdl* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__sdf*
-select -assert-count 1 w:CLK {%co1:+[A,B]} c:* %i
-select -assert-count 1 w:CLK {%co1:+[A,B]} t:sky130_fd_sc_hd__and2_* %i
+# CLK may reach the flip-flops only through the one and2 with ENABLE and then the idle clock
+# gate, and ENABLE is the only reset. The gate's latch sees CLK only through the and2, because
+# the sleep current budget has room for neither a latch on CLK nor a synchroniser.
+select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:sky130_fd_sc_hd__sdl* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__sdf*
+select -assert-count 1 t:sky130_fd_sc_hd__dlclkp_*
+select -assert-count 1 w:CLK %co1 c:* %i
+select -assert-count 1 w:CLK {%co1:+[A]} t:sky130_fd_sc_hd__and2_* %i
+select -assert-count 1 w:CLK %co1 c:* %i {%co1:+[X]} w:* %i %co1 c:* %i
+select -assert-count 1 w:CLK %co1 c:* %i {%co1:+[X]} w:* %i {%co1:+[CLK]} t:sky130_fd_sc_hd__dlclkp_* %i
+select -assert-count 1 w:ENABLE {%co1:+[B]} t:sky130_fd_sc_hd__and2_* %i
 select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[CLK]} w:* %i
-select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[CLK]} w:* %i {%ci1:+[X]} t:sky130_fd_sc_hd__and2_* %i
+select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[CLK]} w:* %i {%ci1:+[GCLK]} t:sky130_fd_sc_hd__dlclkp_* %i
 select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[RESET_B,SET_B]} w:* %i
 select -assert-count 1 t:sky130_fd_sc_hd__df* {%ci1:+[RESET_B,SET_B]} w:ENABLE %i
 select -assert-none t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__dfrtp_* t:sky130_fd_sc_hd__dfstp_* %u %d

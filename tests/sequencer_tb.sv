@@ -30,6 +30,15 @@ module sequencer_tb;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
+    // FLIP-FLOP CLOCK
+    // Taken at the idle gate's output, which in the routed netlist feeds the clock tree.
+`ifdef GATES
+    wire flop_clock = dut.idle_gate.GCLK;
+`else
+    wire flop_clock = dut.gated_clock;
+`endif
+    int flop_edges = 0;
+
     // HELPERS
     function automatic int bias_cycles(input bit range_value);
         return range_value ? HIGH_BIAS_CYCLES : LOW_BIAS_CYCLES;
@@ -109,6 +118,7 @@ module sequencer_tb;
         join_none
         follow_wake(range_value, wake_edges(range_value) + 3, label);
         disable fork;
+        idle(20, label);
         if (hold_seen && ready_seen)
             $display("%s wake: HOLD falls %0.1f ns and READY rises %0.1f ns after ENABLE", label,
                      hold_time - enable_time, ready_time - enable_time);
@@ -119,10 +129,28 @@ module sequencer_tb;
     // Toggles RANGE and checks that READY falls and HOLD rises one edge before RANGE_Q moves.
     task automatic toggle_range(input string label);
         bit old_range;
+        int edges_before;
         old_range = RANGE_Q;
+        edges_before = flop_edges;
         drive(1'b1, ~old_range);
         step();
         check({label, ", edge that sees RANGE"}, 1'b1, 1'b1, old_range, 1'b0);
+        if (flop_edges != edges_before + 1)
+            fail($sformatf("%s: %0d edges reached the flip-flops, expected 1", label,
+                           flop_edges - edges_before));
+    endtask
+
+    // Holds READY with RANGE unchanged, where the flip-flops' clock must stay stopped.
+    task automatic idle(input int cycles, input string label);
+        int edges_before;
+        edges_before = flop_edges;
+        repeat (cycles) begin
+            step();
+            check({label, ", idle"}, 1'b1, 1'b0, RANGE, 1'b1);
+        end
+        if (flop_edges != edges_before)
+            fail($sformatf("%s: %0d edges reached the flip-flops while idle", label,
+                           flop_edges - edges_before));
     endtask
 
     // MONITORS
@@ -146,6 +174,13 @@ module sequencer_tb;
         last_hold = HOLD;
         last_ready = READY;
         last_range_q = RANGE_Q;
+    end
+
+    // With READY high the next edge needs a change of RANGE.
+    always @(posedge flop_clock) begin
+        flop_edges++;
+        if (READY === 1'b1 && RANGE === RANGE_Q)
+            fail("a clock edge reached the flip-flops while READY held with RANGE unchanged");
     end
 
     // ENABLE falling must clear the outputs before the next CLK edge.
