@@ -1,4 +1,4 @@
-ota_gain: differential DC gain of the ota alone, each range
+ota_gain: differential DC gain of the ota alone, each range, at the bias cell's current
 .include spice/ota.spice
 
 * FIXTURE
@@ -7,25 +7,53 @@ ota_gain: differential DC gain of the ota alone, each range
 * inputs through inductors, which close the loop at DC alone, so that an input offset
 * cannot rail the outputs. Both are open from 1 Hz up.
 
-* BIAS AND CONTROLS
-* One bias per range gives the OTA its IB and VCM, as in the tile. The three spare outputs
-* of each are tied to VDD. Controls are static levels behind 1 kohm.
+* BIAS AT THE CORNER
+* The bias cell's IB output into one extracted OTA and its VCM, each range, were read from
+* this deck as of d7e331f (bias cell feeding the ota) with a 0 V probe in IB, by
+* signoff sim signoff/ota.toml ota_gain --corner X:
+*
+*   corner      IB high     IB low      VCM        IB node high / low
+*   slow_cold   6.164 uA    1.559 uA    0.5379 V   0.466 / 0.539 V
+*   tt          10.17 uA    2.568 uA    0.5981 V   0.740 / 0.837 V
+*   fast_hot    15.23 uA    3.841 uA    0.6580 V   0.997 / 1.116 V
+*
+* signoff gives a deck only vdd and the temperature, so vdd picks the corner's row. A run at
+* a crossed corner (ss at 1.98 V, say) gets the current of its supply's corner.
+.param ib_high = {vdd < 1.71 ? 6.164u : vdd < 1.89 ? 10.17u : 15.23u}
+.param ib_low = {vdd < 1.71 ? 1.559u : vdd < 1.89 ? 2.568u : 3.841u}
+.param vcm_bias = {vdd < 1.71 ? 0.5379 : vdd < 1.89 ? 0.5981 : 0.6580}
+.param node_high = {vdd < 1.71 ? 0.466 : vdd < 1.89 ? 0.740 : 0.997}
+.param node_low = {vdd < 1.71 ? 0.539 : vdd < 1.89 ? 0.837 : 1.116}
+.param percent = 100
+
+* BENCH SOURCES
+* Each IB sink has about the bias output's own resistance at tt (0.94 Mohm high, 4.0 Mohm low).
+* Its current source is trimmed by the resistor's share at the corner's IB node voltage, so
+* the OTA draws the bias current. Behind 25 kohm, VCM sees the divider's Thevenin resistance.
 Vdd vdd 0 {vdd}
+Vvcm vcm_ref 0 {vcm_bias}
+Iib_h ib_src_h 0 {percent/100*ib_high - node_high/0.94meg}
+Rib_h ib_src_h 0 0.94meg
+Vib_h ib_h ib_src_h 0
+Iib_l ib_src_l 0 {percent/100*ib_low - node_low/4meg}
+Rib_l ib_src_l 0 4meg
+Vib_l ib_l ib_src_l 0
+Rvcm_h vcm_ref vcm_h 25k
+Rvcm_l vcm_ref vcm_l 25k
+
+* CONTROLS
+* static levels behind 1 kohm
 Ren vdd en 1k
 Rhold 0 hold 1k
 Rhigh vdd range_high 1k
 Rlow 0 range_low 1k
-Xbias_h vdd 0 en range_high hold ib_h vdd vdd vdd vcm_h bias
-Xbias_l vdd 0 en range_low hold ib_l vdd vdd vdd vcm_l bias
-Vinp_h sigp_h vcm_h dc 0 ac 0.5
-Vinn_h sign_h vcm_h dc 0 ac -0.5
-Vinp_l sigp_l vcm_l dc 0 ac 0.5
-Vinn_l sign_l vcm_l dc 0 ac -0.5
+Vinp sigp vcm_ref dc 0 ac 0.5
+Vinn sign vcm_ref dc 0 ac -0.5
 
 * HIGH RANGE
 Vdd_h vdd_h 0 {vdd}
-Rp_h sigp_h cp_h 100
-Rn_h sign_h cn_h 100
+Rp_h sigp cp_h 100
+Rn_h sign cn_h 100
 Cp_in_h cp_h inp_h 1
 Cn_in_h cn_h inn_h 1
 Lp_fb_h outn_h inp_h 1e9
@@ -38,8 +66,8 @@ Cwn_h outn_h 0 30f
 
 * LOW RANGE
 Vdd_l vdd_l 0 {vdd}
-Rp_l sigp_l cp_l 100
-Rn_l sign_l cn_l 100
+Rp_l sigp cp_l 100
+Rn_l sign cn_l 100
 Cp_in_l cp_l inp_l 1
 Cn_in_l cn_l inn_l 1
 Lp_fb_l outn_l inp_l 1e9
@@ -52,13 +80,28 @@ Cwn_l outn_l 0 30f
 
 .control
 set num_threads=1
-op
-ac dec 10 1 1e3
-let gain_h = db((v(outp_h)-v(outn_h))/(v(inp_h)-v(inn_h)))
-let gain_l = db((v(outp_l)-v(outn_l))/(v(inp_l)-v(inn_l)))
-meas ac a_h find gain_h at=10
-meas ac a_l find gain_l at=10
-echo "dc_gain_db = $&a_h"
-echo "dc_gain_db = $&a_l"
+
+* IB at 90, 100 and 110 % of the bias current
+foreach level 90 100 110
+  alterparam percent = $level
+  reset
+  op
+  let ib_h_ua = i(vib_h) * 1e6
+  let ib_l_ua = i(vib_l) * 1e6
+  let vcm_h_v = v(vcm_h)
+  echo "ib_high_{$level}_ua = $&ib_h_ua"
+  echo "ib_low_{$level}_ua = $&ib_l_ua"
+  echo "vcm_{$level}_v = $&vcm_h_v"
+
+  ac dec 10 1 1e3
+  let gain_h = db((v(outp_h)-v(outn_h))/(v(inp_h)-v(inn_h)))
+  let gain_l = db((v(outp_l)-v(outn_l))/(v(inp_l)-v(inn_l)))
+  meas ac a_h find gain_h at=10
+  meas ac a_l find gain_l at=10
+  echo "dc_gain_db = $&a_h"
+  echo "dc_gain_db = $&a_l"
+  echo "dc_gain_high_{$level}_db = $&a_h"
+  echo "dc_gain_low_{$level}_db = $&a_l"
+end
 .endc
 .end
