@@ -7,7 +7,7 @@
 
 * SAVED
 .save v(vdd) v(qvdd) v(outp) v(outn) v(xtile.xbiquad.v2p) v(xtile.xbiquad.v2n) v(xtile.vcm)
-+ v(inp) v(inn) v(enable) v(ready) v(code0) v(xtile.hold) v(range) v(xtile.range_q)
++ v(inp) v(inn) v(enable) v(ready) v(code0) v(xtile.hold) v(range) v(xtile.range_q) v(clk)
 
 .control
 set num_threads=1
@@ -31,6 +31,19 @@ meas tran ready_2 when v(ready)=$&half rise=2
 meas tran hold_fall_1 when v(xtile.hold)=$&half fall=1
 meas tran hold_fall_2 when v(xtile.hold)=$&half fall=2
 meas tran toggle when v(range)=$&half cross=1 from=$&enable_2
+
+* GATED CLOCK EDGES
+* ENABLE rises while CLK is low, so every CLK rise after it passes the pin gate. The rises are
+* counted from ENABLE to the fall of HOLD and to READY in each wake, so a slipped count fails
+* as a figure even where the wake time would still pass.
+let clk_high = v(clk) gt half
+let points = length(clk_high)
+let clk_time = time[1,points-1]
+let clk_rise = clk_high[1,points-1] * (1 - clk_high[0,points-2])
+let hold_edges_1 = floor(mean(clk_rise * (clk_time gt enable_1) * (clk_time lt hold_fall_1)) * (points - 1) + 0.5)
+let ready_edges_1 = floor(mean(clk_rise * (clk_time gt enable_1) * (clk_time lt ready_1)) * (points - 1) + 0.5)
+let hold_edges_2 = floor(mean(clk_rise * (clk_time gt enable_2) * (clk_time lt hold_fall_2)) * (points - 1) + 0.5)
+let ready_edges_2 = floor(mean(clk_rise * (clk_time gt enable_2) * (clk_time lt ready_2)) * (points - 1) + 0.5)
 
 * SLEEP AFTER THE RAMP AND AFTER A BURST
 let from = enable_1 - 100n
@@ -153,6 +166,10 @@ echo "sleep_ua = $&sleep_ramp_ua"
 echo "sleep_ua = $&sleep_burst_ua"
 echo "wake_ns = $&wake_1"
 echo "wake_ns = $&wake_2"
+echo "hold_edges = $&hold_edges_1"
+echo "hold_edges = $&hold_edges_2"
+echo "ready_edges = $&ready_edges_1"
+echo "ready_edges = $&ready_edges_2"
 echo "cm_error_mv = $&error_11"
 echo "cm_error_mv = $&error_21"
 echo "cm_error_mv = $&error_12"
