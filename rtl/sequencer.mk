@@ -4,7 +4,7 @@ SEQUENCER_BUILD = $(BUILD)/sequencer
 SEQUENCER_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQUENCER_COUNTS = $(shell sed -n 's/^ *parameter int \([A-Z_]*_CYCLES\) = \([0-9]*\).*/-DSEQ_\1=\2/p' rtl/sequencer.sv)
 
-.PHONY: sequencer-netlist sequencer-tb sequencer-tb-gates sequencer-test
+.PHONY: sequencer-netlist sequencer-flow sequencer-tb sequencer-tb-gates sequencer-test
 
 sequencer-netlist: $(SEQUENCER_BUILD)/sequencer.spice
 
@@ -15,6 +15,36 @@ $(SEQUENCER_BUILD)/sequencer_gates.v: rtl/sequencer.sv scripts/synth_sequencer.t
 
 $(SEQUENCER_BUILD)/sequencer.spice: $(SEQUENCER_BUILD)/sequencer_gates.v scripts/gates_to_spice.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh scripts/gates_to_spice.tcl $< $@
+
+# STOCK FLOW
+SEQUENCER_FLOW = $(SEQUENCER_BUILD)/flow
+SEQUENCER_FINAL = $(SEQUENCER_FLOW)/results/sky130hd/sequencer/base/6_final
+SEQUENCER_PORTS = CLK ENABLE RANGE BIAS_EN HOLD RANGE_Q READY VDD VSS
+
+sequencer-flow: $(SEQUENCER_BUILD)/sequencer.gds $(SEQUENCER_BUILD)/sequencer.cdl $(SEQUENCER_BUILD)/clocks.log
+
+# The flow's own make follows neither config.mk nor the SDC, so it starts from an empty folder.
+$(SEQUENCER_FINAL).odb: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(SEQUENCER_FLOW)
+	@mkdir -p $(SEQUENCER_FLOW)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(SEQUENCER_FLOW)) \
+		CDL_FILE=$(SEQUENCER_KIT)/cdl/sky130_fd_sc_hd.cdl finish $(abspath $(SEQUENCER_FINAL).cdl) \
+		> $(SEQUENCER_BUILD)/flow.log 2>&1 || { tail -n 40 $(SEQUENCER_BUILD)/flow.log >&2; exit 1; }
+
+$(SEQUENCER_FINAL).gds $(SEQUENCER_FINAL).cdl $(SEQUENCER_FINAL).v: $(SEQUENCER_FINAL).odb
+	@test -s $@ || { echo "the flow wrote no $@" >&2; exit 1; }
+
+# Magic connects a port only where its label sits on drawn metal, and the flow labels pin shapes.
+$(SEQUENCER_BUILD)/sequencer.gds: $(SEQUENCER_FINAL).gds flow/draw_pins.py
+	$(PYTHON_EXE) flow/draw_pins.py $< $@
+
+$(SEQUENCER_BUILD)/sequencer.cdl: $(SEQUENCER_FINAL).cdl flow/order_ports.tcl
+	tclsh flow/order_ports.tcl $< $@ sequencer $(SEQUENCER_PORTS)
+
+$(SEQUENCER_BUILD)/clocks.log: $(SEQUENCER_FINAL).v scripts/check_sequencer_clocks.tcl
+	SEQUENCER_NETLIST=$< yosys -q -l $@.new -c scripts/check_sequencer_clocks.tcl
+	@mv $@.new $@
 
 # BENCHES
 # The figure lines are checked here, so a bench that dies early fails the target.
