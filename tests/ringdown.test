@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. scripts ringdown.tcl]
 
 set script [file join [file dirname [info script]] .. scripts ringdown.tcl]
+set cases [file join [file dirname [info script]] cases]
 
 # Step response of a band-pass: offset + A exp(-alpha t) sin(wd t), alpha = w0 / (2 Q).
 proc ring {f0 q span step {offset 0.0}} {
@@ -20,6 +21,55 @@ proc ring {f0 q span step {offset 0.0}} {
 proc check {f0 q span step {offset 0.0}} {
     lassign [ringdown::fit [ring $f0 $q $span $step $offset]] f q_found
     list [expr {abs($f / $f0 - 1) < 0.005}] [format %.1f $q_found]
+}
+
+# The low range's ring of tt sample 1, of either sign, on 2 ns steps, with a
+# clock edge's fine time points just before the first trough. The second of
+# two of them is raised to LIFT above the first, while the wave still falls.
+proc split_trough {sign lift} {
+    set pi [expr {acos(-1)}]
+    set w0 [expr {2 * $pi * 6.24e6}]
+    set alpha [expr {$w0 / (2 * 4.67)}]
+    set wd [expr {sqrt($w0 * $w0 - $alpha * $alpha)}]
+    set trough [expr {(atan($wd / $alpha) + $pi) / $wd}]
+    set times {}
+    for {set t 0.0} {$t <= 1.2e-6} {set t [expr {$t + 2e-9}]} { lappend times $t }
+    foreach shift {-0.3e-9 -0.2e-9 -0.1e-9 0.0} { lappend times [expr {$trough + $shift}] }
+    set samples {}
+    foreach t [lsort -real $times] {
+        lappend samples [list $t [expr {-0.008 + $sign * 0.016 * exp(-$alpha * $t) * sin($wd * $t)}]]
+    }
+    set index [lsearch -real -index 0 $samples [expr {$trough - 0.2e-9}]]
+    set value [expr {[lindex $samples $index-1 1] + $sign * $lift}]
+    return [lreplace $samples $index $index [list [lindex $samples $index 0] $value]]
+}
+
+proc check_trough {sign lift} {
+    lassign [ringdown::fit [split_trough $sign $lift]] f q
+    list [expr {abs($f / 6.24e6 - 1) < 0.005}] [format %.1f $q]
+}
+
+# Seeded white noise on every sample.
+proc noisy {samples sigma seed} {
+    expr {srand($seed)}
+    set pi [expr {acos(-1)}]
+    set result {}
+    foreach sample $samples {
+        lassign $sample t v
+        set gauss [expr {sqrt(-2 * log(1 - rand())) * cos(2 * $pi * rand())}]
+        lappend result [list $t [expr {$v + $sigma * $gauss}]]
+    }
+    return $result
+}
+
+proc check_noisy {sign} {
+    set samples {}
+    foreach sample [ring 6.5e6 4.7 1.2e-6 1e-9] {
+        lassign $sample t v
+        lappend samples [list $t [expr {-0.008 + $sign * $v}]]
+    }
+    lassign [ringdown::fit [noisy $samples 60e-6 1]] f q
+    list [expr {abs($f / 6.5e6 - 1) < 0.005}] [expr {abs($q - 4.7) < 0.1}]
 }
 
 test high_range {25 MHz, Q = 5, sampled every 0.2 ns} -body {
@@ -42,6 +92,32 @@ test small_bump_before_ring {a small glitch at the step does not enter the fit} 
     lassign [ringdown::fit $samples] f q
     format %.1f $q
 } -result 5.0
+
+test equal_samples_at_trough {two equal samples at the first trough, either sign} -body {
+    list [check_trough 1 0.0] [check_trough -1 0.0]
+} -result {{1 4.7} {1 4.7}}
+
+test raised_sample_at_trough {the second of two samples at the first trough 2 nV high, either sign} -body {
+    list [check_trough 1 2e-9] [check_trough -1 2e-9]
+} -result {{1 4.7} {1 4.7}}
+
+# 60 uV rms is 0.3 % of the ring's 20 mV, about 15 times the residual of a
+# damped sine fitted to tt sample 1. Over seeds 1 to 20 f0 stayed within 0.07 %
+# and Q within 4.69 to 4.71 in either sign.
+test noisy_ring {seeded noise on every sample, either sign} -body {
+    list [check_noisy 1] [check_noisy -1]
+} -result {{1 1} {1 1}}
+
+# A damped sine fitted to the same samples gives 6.240 MHz and Q = 4.67. The
+# first five swings (8.04, 5.74, 4.09, 2.92, 2.08 mV) shrink by 1.38 to 1.42
+# a half period, which alone reads Q between 4.5 and 4.9.
+test low_range_sample_one {tt sample 1 of system_low, whose first trough split the old peak search} -body {
+    set output [exec tclsh $script [file join $cases ringdown_low_sample1_trough.txt] 1650e-9 2850e-9]
+    regexp -line {^ring_f0_mhz = (\S+)$} $output -> f0
+    regexp -line {^ring_q = (\S+)$} $output -> q
+    regexp -line {^ring_peaks = (\S+)$} $output -> peaks
+    list [expr {abs($f0 / 6.240 - 1) < 0.005}] [expr {$q > 4.5 && $q < 4.9}] $peaks
+} -result {1 1 12}
 
 test no_ringing_fails {a plain exponential settle is an error} -body {
     set samples {}
