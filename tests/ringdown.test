@@ -109,8 +109,9 @@ test noisy_ring {seeded noise on every sample, either sign} -body {
 } -result {{1 1} {1 1}}
 
 # A damped sine fitted to the same samples gives 6.240 MHz and Q = 4.67. The
-# first five swings (8.04, 5.74, 4.09, 2.92, 2.08 mV) shrink by 1.38 to 1.42
-# a half period, which alone reads Q between 4.5 and 4.9.
+# first five swings (8.05, 5.74, 4.09, 2.92, 2.08 mV) shrink by 1.40 a half
+# period, which alone gives Q = 4.68. The band of 4.5 to 4.9 allows ratios
+# from 1.38 to 1.42.
 test low_range_sample_one {tt sample 1 of system_low, whose first trough split the old peak search} -body {
     set output [exec tclsh $script [file join $cases ringdown_low_sample1_trough.txt] 1650e-9 2850e-9]
     regexp -line {^ring_f0_mhz = (\S+)$} $output -> f0
