@@ -7,7 +7,7 @@
 .include spice/ota_q.spice
 .include spice/biquad.spice
 .include spice/basetile.spice
-.include build/sequencer/sequencer.spice
+.include build/extracted/sequencer.spice
 
 * INTEGRATION
 * The trapezoidal rule rang on the sequencer's latch nodes at the long steps of the low-range

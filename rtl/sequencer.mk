@@ -21,7 +21,7 @@ SEQUENCER_FLOW = $(SEQUENCER_BUILD)/flow
 SEQUENCER_FINAL = $(SEQUENCER_FLOW)/results/sky130hd/sequencer/base/6_final
 SEQUENCER_PORTS = CLK ENABLE RANGE BIAS_EN HOLD RANGE_Q READY VDD VSS
 
-sequencer-flow: $(SEQUENCER_BUILD)/sequencer.gds $(SEQUENCER_BUILD)/sequencer.cdl $(SEQUENCER_BUILD)/clocks.log
+sequencer-flow: $(BUILD)/extracted/sequencer.spice $(SEQUENCER_BUILD)/clocks.log
 
 # The flow's own make follows neither config.mk nor the SDC, so it starts from an empty folder.
 $(SEQUENCER_FINAL).odb: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
@@ -41,6 +41,11 @@ $(SEQUENCER_BUILD)/sequencer.gds: $(SEQUENCER_FINAL).gds flow/draw_pins.py
 
 $(SEQUENCER_BUILD)/sequencer.cdl: $(SEQUENCER_FINAL).cdl flow/order_ports.tcl
 	tclsh flow/order_ports.tcl $< $@ sequencer $(SEQUENCER_PORTS)
+
+# The system decks simulate the C-only extraction, which signoff writes once the layout
+# matches write_cdl's netlist.
+$(BUILD)/extracted/sequencer.spice: $(SEQUENCER_BUILD)/sequencer.gds $(SEQUENCER_BUILD)/sequencer.cdl
+	signoff extract --out $(SEQUENCER_BUILD)/extraction --to $(@D) $(CONFIG) sequencer
 
 $(SEQUENCER_BUILD)/clocks.log: $(SEQUENCER_FINAL).v scripts/check_sequencer_clocks.tcl
 	SEQUENCER_NETLIST=$< yosys -q -l $@.new -c scripts/check_sequencer_clocks.tcl
