@@ -13,7 +13,7 @@ tile: netlists layout
 	signoff sim $(CONFIG) system_high system_low --corner tt -j 2 --out $(BUILD)/tile
 	@tclsh scripts/tile_table.tcl $(BUILD)/tile/spec tt
 
-netlists: sequencer-netlist sequencer-flow
+netlists: sequencer-flow
 
 # TESTS
 TCL_TESTS := $(wildcard tests/*.test)
