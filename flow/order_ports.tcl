@@ -1,5 +1,3 @@
-# Writes the subcircuit's ports in the order its parent instantiates them, because the
-# extraction takes its port order from this netlist.
 lassign $argv source target subcircuit
 set ports [lrange $argv 3 end]
 

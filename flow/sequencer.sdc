@@ -2,6 +2,8 @@ current_design sequencer
 
 # CLOCK
 create_clock -name CLK -period 20.0 [get_ports CLK]
+
+# DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -9,11 +9,13 @@ SEQUENCER_COUNTS = $(shell sed -n 's/^ *parameter int \([A-Z_]*_CYCLES\) = \([0-
 # STOCK FLOW
 SEQUENCER_FLOW = $(SEQUENCER_BUILD)/flow
 SEQUENCER_FINAL = $(SEQUENCER_FLOW)/results/sky130hd/sequencer/base/6_final
+
+# as spice/basetile.spice instantiates the sequencer
 SEQUENCER_PORTS = CLK ENABLE RANGE BIAS_EN HOLD RANGE_Q READY VDD VSS
 
 sequencer-flow: $(BUILD)/extracted/sequencer.spice $(SEQUENCER_BUILD)/clocks.log
 
-# The flow's own make follows neither config.mk nor the SDC, so it starts from an empty folder.
+# The flow's own make does not follow config.mk, so it starts from an empty folder.
 $(SEQUENCER_FINAL).odb: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
 	rm -rf $(SEQUENCER_FLOW)
@@ -29,6 +31,7 @@ $(SEQUENCER_FINAL).gds $(SEQUENCER_FINAL).cdl $(SEQUENCER_FINAL).v: $(SEQUENCER_
 $(SEQUENCER_BUILD)/sequencer.gds: $(SEQUENCER_FINAL).gds flow/draw_pins.py
 	$(PYTHON_EXE) flow/draw_pins.py $< $@
 
+# write_cdl lists the ports by name, and the extraction takes its port order from this netlist.
 $(SEQUENCER_BUILD)/sequencer.cdl: $(SEQUENCER_FINAL).cdl flow/order_ports.tcl
 	tclsh flow/order_ports.tcl $< $@ sequencer $(SEQUENCER_PORTS)
 
