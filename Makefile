@@ -3,14 +3,14 @@ BUILD := build
 CONFIG := signoff/basetile.toml
 export PDK_ROOT
 
-.PHONY: all tile netlists test signoff cost crossings mismatch clean
+.PHONY: all tile netlists test signoff cost crossings mismatch code-step clean
 
 all: tile
 
 # MAIN JOB
 # the whole tile at typical, both ranges
 tile: netlists layout
-	signoff sim $(CONFIG) system_high system_low --corner tt -j 2 --out $(BUILD)/tile
+	signoff sim $(CONFIG) system_high system_low system_low_rewake --corner tt -j 3 --out $(BUILD)/tile
 	@tclsh scripts/tile_table.tcl $(BUILD)/tile/spec tt
 
 netlists: sequencer-flow
@@ -37,7 +37,7 @@ cost:
 JOBS ?= $(shell nproc)
 CROSSING_BENCHES := ota_ac booster_loop cmfb_loop cap_array_ac bias_startup biquad_ac system_high
 CROSSING_CORNERS := ss_cold_1v98,ff_hot_1v62,ss_rc_low,ff_rc_high
-MISMATCH_BENCHES := ota_ac booster_loop system_high system_low
+MISMATCH_BENCHES := ota_ac booster_loop system_high system_low system_low_rewake
 
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
@@ -49,6 +49,13 @@ mismatch: netlists layout
 	signoff sim sweeps/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 8 -j $(JOBS) \
 		--out $(BUILD)/sweeps/mismatch > $(BUILD)/sweeps_mismatch.log 2>&1; status=$$?; \
 	tclsh scripts/sweep_table.tcl $(BUILD)/sweeps/mismatch/spec "Mismatch figures" > doc/mismatch_figures.rst && \
+	exit $$status
+
+# The low range's CODE step; its figure is each node's largest CM excursion.
+code-step: netlists layout
+	signoff sim sweeps/code_step.toml system_low_code --corner tt,slow_cold,fast_hot -j $(JOBS) \
+		--out $(BUILD)/sweeps/code_step > $(BUILD)/sweeps_code_step.log 2>&1; status=$$?; \
+	grep -H '^code_step_cm_mv' $(BUILD)/sweeps/code_step/spec/system_low_code/*/run.log; \
 	exit $$status
 
 clean:

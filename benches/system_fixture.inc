@@ -1,7 +1,8 @@
 * Whole tile with the chip around it. The chip's controller drives CLK, ENABLE,
 * RANGE and CODE through standard-cell buffers on their own supply, so the
 * supply current measured in VDD is the tile's alone. Each deck sets the
-* timeline parameters before including this file.
+* timeline parameters and its RANGE and CODE sources (range_s, code_s) before
+* including this file.
 
 .include spice/ota.spice
 .include spice/ota_q.spice
@@ -32,9 +33,6 @@ Vio vio 0 pwl(0 0 {t_ramp} {vdd})
 * ENABLE, RANGE and CODE are launched on falling CLK edges (odd multiples of 10 ns).
 Vclk clk_s 0 pulse(0 {vdd} 0 0.3n 0.3n 9.7n 20n)
 Venable enable_s 0 pwl(0 0 {t_en1} 0 {t_en1+0.3n} {vdd} {t_off} {vdd} {t_off+0.3n} 0 {t_en2} 0 {t_en2+0.3n} {vdd})
-Vrange range_s 0 pwl(0 {range0*vdd} {t_toggle} {range0*vdd} {t_toggle+0.3n} {(1-range0)*vdd})
-Vcode code_s 0 pwl(0 0 {t_code_up} 0 {t_code_up+0.3n} {vdd} {t_code_down} {vdd} {t_code_down+0.3n} 0
-+ {t_code_wake} 0 {t_code_wake+0.3n} {vdd})
 
 Xclk_drv clk_s 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 Xen_drv enable_s 0 0 vio vio enable sky130_fd_sc_hd__buf_2

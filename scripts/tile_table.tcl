@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Prints the main job's table: the whole-tile figures of system_high and system_low at
-# one corner, read from the run folders that `signoff sim` left.
+# Prints the main job's table: the whole-tile figures of each range at one corner, read from
+# the run folders that `signoff sim` left. The low range's scenario runs as two benches, whose
+# figures are joined in order.
 
 namespace eval tile_table {}
 
@@ -45,10 +46,22 @@ set tile_table::rows {
     {"sleep current (uA), after the ramp / after a burst" sleep_ua %.3f}
 }
 
+# Benches of each column, in the order of their figures.
+set tile_table::columns {
+    {system_high}
+    {system_low system_low_rewake}
+}
+
 proc tile_table::main {folder corner} {
     set columns {}
-    foreach bench {system_high system_low} {
-        lappend columns [read_figures [file join $folder $bench $corner]]
+    foreach benches $tile_table::columns {
+        set figures [dict create]
+        foreach bench $benches {
+            dict for {name values} [read_figures [file join $folder $bench $corner]] {
+                dict lappend figures $name {*}$values
+            }
+        }
+        lappend columns $figures
     }
     set lines [list [format "%-62s | %-28s | %s" "figure at $corner" "high range" "low range"]]
     lappend lines [string repeat - 62]-|-[string repeat - 28]-|-[string repeat - 28]

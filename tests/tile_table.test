@@ -17,8 +17,8 @@ test ranges_not_swapped {the high range is the first column and the low range th
 
 test missing_figure_fails {a run that printed no ring_q is an error} -body {
     set folder [makeDirectory partial]
-    file mkdir [file join $folder system_high tt] [file join $folder system_low tt]
-    foreach bench {system_high system_low} {
+    foreach bench {system_high system_low system_low_rewake} {
+        file mkdir [file join $folder $bench tt]
         set handle [open [file join $folder $bench tt run.log] w]
         puts $handle "wake_ns = 200"
         close $handle
@@ -32,6 +32,11 @@ test garbled_value_fails {a figure that is no number is an error} -body {
     puts $handle "wake_ns = soon"
     close $handle
     catch {tile_table::read_figures $folder}
+} -result 1
+
+test low_range_joined {the low range's two benches give one column, first wake first} -body {
+    set text [tile_table::main $cases tt]
+    regexp {sleep current \(uA\)[^|]*\| 0.300 / 0.350\s+\| 0.310 / 0.330} $text
 } -result 1
 
 test missing_folder_fails {a corner that did not run is an error} -body {
