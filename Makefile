@@ -59,48 +59,25 @@ code-step: netlists layout
 	exit $$status
 
 # One tt sample of `make mismatch` rerun at reltol = 1e-4, compared figure by figure with its
-# own run. The table goes to build/sweeps/convergence.txt, failures too, and then the target
-# fails if a rerun or a figure did.
+# own run. signoff names a sample's folder CORNER_sample_N. The benches rerun side by side, the
+# table goes to build/sweeps/convergence.txt, failures too, and then the target fails if a
+# rerun or a figure did.
 CONVERGENCE_SAMPLE ?= 5
 CONVERGENCE_BENCHES ?= system_low system_low_rewake
 CONVERGENCE := $(BUILD)/sweeps/convergence
-CONVERGENCE_SPICEINIT := set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n
+CONVERGENCE_FROM := $(BUILD)/sweeps/mismatch/spec/%/tt_sample_$(CONVERGENCE_SAMPLE)
 
-# signoff names a sample's run folder CORNER_sample_N. The copy loses the sample's logs and
-# waveforms first, so that a rerun that dies leaves nothing of the old run to compare. The
-# deck must not set reltol itself, or the added option would not be the one in force. The
-# benches rerun side by side, and each one's post line is read from $(CONFIG).
 convergence:
 	@rm -rf $(CONVERGENCE) $(CONVERGENCE).txt; mkdir -p $(CONVERGENCE); pids=; \
 	for bench in $(CONVERGENCE_BENCHES); do \
-		sample=$(BUILD)/sweeps/mismatch/spec/$$bench/tt_sample_$(CONVERGENCE_SAMPLE); \
-		folder=$(CONVERGENCE)/$$bench; \
-		post=$$(awk -v bench="\"$$bench\"" '/^\[\[/ { here = 0 } $$1 == "name" { here = ($$3 == bench) } \
-			here && $$1 == "post" { sub(/^post = "/, ""); sub(/"[^"]*$$/, ""); print }' $(CONFIG)); \
-		( set -e; \
-		  test -f $$sample/run.sp || { echo "$$bench: no run folder $$sample (make mismatch)"; exit 1; }; \
-		  ! grep -qiE '^[[:space:]]*\.?options?[[:space:]].*reltol' $$sample/run.sp || \
-			{ echo "$$bench: $$sample/run.sp sets reltol itself"; exit 1; }; \
-		  cp -r $$sample $$folder; \
-		  rm -f $$folder/*.log $$folder/*.cmd $$folder/*.txt; \
-		  sed -i '1a .option reltol=1e-4' $$folder/run.sp; \
-		  printf '$(CONVERGENCE_SPICEINIT)' > $$folder/.spiceinit; \
-		  start=$$(date +%s); \
-		  (cd $$folder && ngspice -b run.sp > run.log 2> run.err) || { echo "$$bench: ngspice failed, see $$folder/run.err"; exit 1; }; \
-		  echo "$$bench: ngspice took $$(( $$(date +%s) - start )) s at reltol 1e-4 and" \
-			"$$(( $$(stat -c %Y $$sample/run.log) - $$(stat -c %Y $$sample/run.sp) )) s in the sample's own run"; \
-		  if [ -n "$$post" ]; then \
-			SIGNOFF_DIR=$$(cd $$folder && pwd) bash -e -o pipefail -c "$$post" > $$folder/post.log || \
-			{ echo "$$bench: post line failed: $$post"; exit 1; }; \
-		  fi \
-		) > $$folder.rerun 2>&1 & pids="$$pids $$!"; \
+		tclsh scripts/rerun.tcl $(CONFIG) $$bench $(subst %,$$bench,$(CONVERGENCE_FROM)) \
+			$(CONVERGENCE)/$$bench ".option reltol=1e-4" > $(CONVERGENCE)/$$bench.rerun 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(CONVERGENCE_BENCHES); do \
-		sample=$(BUILD)/sweeps/mismatch/spec/$$bench/tt_sample_$(CONVERGENCE_SAMPLE); \
-		echo "$$bench, tt sample $(CONVERGENCE_SAMPLE): deck tolerances ($$sample) against reltol 1e-4 ($(CONVERGENCE)/$$bench)"; \
+		echo "$$bench, tt sample $(CONVERGENCE_SAMPLE), deck tolerances against reltol 1e-4"; \
 		cat $(CONVERGENCE)/$$bench.rerun; \
-		tclsh scripts/convergence.tcl $$sample $(CONVERGENCE)/$$bench 2>&1 || status=1; \
+		tclsh scripts/convergence.tcl $(subst %,$$bench,$(CONVERGENCE_FROM)) $(CONVERGENCE)/$$bench 2>&1 || status=1; \
 		echo; \
 	done > $(CONVERGENCE).txt; \
 	cat $(CONVERGENCE).txt; \
