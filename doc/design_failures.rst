@@ -291,3 +291,71 @@ Booster of GQ railed in one mismatch draw
     booster CM loop without a 0 dB crossing in every sample. No
     specification row judges Q under mismatch in CI, and the fix belongs
     with the CMFB and booster matching work (doc/mismatch.rst).
+
+Drawn OTA's gain row judged on the schematic
+    The bench of the drawn OTA's own row took IB and VCM from the ``bias``
+    cell so that it would run at the tile's currents. The bias is not drawn,
+    so signoff judged the row on the schematic and the analog configuration
+    read SIGNOFF OPEN. ``ota_gain`` now holds the drawn OTA alone and feeds
+    it from bench sources at the bias cell's own output at each corner and
+    range, measured with the bias in the same fixture (6.16, 10.17 and
+    15.23 uA in the high range and 1.56, 2.57 and 3.84 uA in the low range
+    at slow_cold, tt and fast_hot), and at 10 % either side. Each source has
+    the bias output's own resistance in parallel. At the measured current
+    every gain agrees with the bias-fed run within 0.001 dB.
+
+Ring-down fit split by equal samples
+    In ``system_low`` at tt, mismatch sample 1, the output rang cleanly
+    (swings of 8.1, 5.7, 4.1 and 2.9 mV on an 8 mV offset), but two samples
+    at the first trough differed by 2 nV in the wrong direction. The
+    three-sample rule found three extremes within 0.1 ns, a swing of zero
+    followed the largest, and the fit stopped with "the ringing dies within
+    0 half periods". An extreme is now a sample that no other sample within
+    a quarter period exceeds, with the half period taken from the data in
+    two passes, each extreme is refined by a least-squares parabola, and
+    the swings are weighted by their square in both straight-line fits. The
+    failing waveform is kept in tests/cases and reads 6.241 MHz and Q 4.67.
+
+Whole-tile transients with the routed sequencer
+    With the routed sequencer's C-only extraction in place of the gate
+    netlist (969 transistors with junction areas and 3,414 capacitors,
+    against 640 transistors with gate capacitance alone), the sequencer
+    held 969 of the low-range deck's 2,100 transistors. Even with the clock
+    gated off after READY, ``system_low`` took 641 s at tt and 750 s at
+    slow_cold with four runs side by side, past the 10 minutes that one run
+    may take. At tt it took 12,339 time points and 62,331 Newton
+    iterations, and 75 % of the run went to device evaluation. A wake costs
+    about 70 time points a clock period, and an idle period about 20, which
+    ngspice spends after each breakpoint of the CLK source's edges.
+
+    - A CLK source without breakpoints (a sine sharpened by tanh to 0.3 ns
+      edges) halved the time points, but the steps jumped across CLK edges.
+      HOLD fell after 5 gated edges instead of 25 and READY came after
+      151 ns, so it was dropped.
+    - The low range's scenario is now two decks that run side by side:
+      ``system_low`` (ramp, wake at code 0, step and ring-down) and
+      ``system_low_rewake`` (a burst in the high range, whose wake is a
+      third as long, a short sleep with RANGE set low, the low range's wake
+      at code 31 and the RANGE toggle). The low range's CODE step, which no
+      row judges, runs outside CI (``make code-step``), and both toggling
+      decks end two CLK edges after the toggle. With the nine runs of the
+      three decks side by side the slowest took 436 s (both low-range decks
+      at slow_cold), and all nine took 3,450 s, against 3,036 s for the two
+      decks with the gate netlist in the last recorded CI. In the whole CI
+      the slowest runs were 484, 463 and 448 s (system_low, system_high and
+      system_low_rewake at slow_cold), inside 10 minutes but past the
+      project's 7.
+
+Sleep current after the ramp apart at reltol = 1e-4
+    The convergence run of ``system_low`` read the sleep current after the
+    supply ramp 6.1 % higher at reltol = 1e-4 than at the deck's tolerances
+    at tt (0.1200 against 0.1273 uA), and 3.7 % higher in tt sample 5, while
+    every other figure agreed within 0.04 %. The charge integrator qvdd was
+    suspected first, because it holds the ramp's charge and the sleep
+    window's is a thousandth of it. Integrators that start from zero just
+    before each window gave the same two figures (0.120013 and 0.127334 uA
+    in a 450 ns copy of the run), so the measurement was not the cause and
+    they were not kept. With supplies split out in that copy, 2 nA of the
+    difference was the sequencer's and the rest the biquad's. The figure
+    stays about eight times inside the project's 1 uA goal, and the miss is
+    listed in signoff/pending.

@@ -61,10 +61,13 @@ bench that holds an ``ota``.
    * - F5
      - Flip-flops that see CLK in sleep draw about 3.3 uA at 50 MHz.
      - serious
-     - CLK is gated at the pin by one and2 with the raw ENABLE, every
-       flip-flop sits behind it in reset, no synchroniser.
-     - ``system_high``, ``system_low`` sleep rows with CLK running.
-       Met: 0.66 uA worst at fast_hot with CLK running.
+     - CLK is gated at the pin by one and2 with ENABLE, every flip-flop
+       sits behind it in reset, no synchroniser. The routed sequencer adds
+       the kit's dlclkp behind the and2, which stops the flip-flops' clock
+       while READY holds and sees only the and2's static low in sleep.
+     - ``system_high``, ``system_low``, ``system_low_rewake`` sleep rows
+       with CLK running, on the routed sequencer. Met: 0.65 uA worst at
+       fast_hot.
    * - F6
      - ENABLE high while VDD ramps leaves the sequencer unreset.
      - serious
@@ -77,8 +80,12 @@ bench that holds an ``ota``.
      - moderate
      - Off plates are parked at VCM, analog blocks take RANGE_Q, which
        changes only with READY low and HOLD high.
-     - The system benches print ``code_step_cm_mv`` and
-       ``range_toggle_ready_first``. Printed: the CODE step moves the node CM by up to 46 mV at tt and 53 mV at fast_hot, because the nodes settle about 50 mV above VCM (CMFB offset) while the off plates sit at VCM. READY falls before RANGE_Q changes.
+     - ``system_high`` prints ``code_step_cm_mv`` and both toggling decks
+       ``range_toggle_ready_first`` and ``range_toggle_hold_first``; the
+       low range's CODE step runs in ``make code-step``
+       (doc/code_step.rst). Printed: the CODE step moves the node CM by up
+       to 38.3 mV in the high range and 45.5 mV in the low range
+       (fast_hot). READY falls and HOLD rises before RANGE_Q changes.
    * - F8
      - A bias that passes its 150 ns row can still push READY past 300 ns.
      - moderate
@@ -107,8 +114,8 @@ bench that holds an ``ota``.
      - serious
      - The system benches wake at code 0 after the supply ramp and at code
        31 after a short sleep, both printed under the wake and CM rows.
-     - ``system_high``, ``system_low``. Met at every corner: CM at READY
-       1.89 mV worst (slow_cold).
+     - ``system_high``, ``system_low`` and ``system_low_rewake``. Met at
+       every corner: CM at READY 1.62 mV worst (slow_cold).
    * - S2
      - Sleep after a burst is never simulated, and the OTAs had no
        power-down input, so isolated mirror gates keep their charge.
@@ -116,9 +123,10 @@ bench that holds an ``ota``.
      - Every OTA takes EN (BIAS_EN) and pulls its bias gates to the off rail.
        The system benches sleep again after the burst and wake after a short
        sleep.
-     - ``system_high``, ``system_low`` second sleep and wake values.
-       Met: sleep after the burst reads 0.63 to 0.66 uA at fast_hot, and the
-       short-sleep wake reaches READY in 271 ns.
+     - ``system_high`` second sleep and wake, and ``system_low_rewake``,
+       whose burst is taken in the high range and whose wake is the low
+       range's. Met: sleep after the burst reads at most 0.65 uA at
+       fast_hot, and the short-sleep wakes reach READY on their count.
 
 Review of the first transistor cut
 ----------------------------------
@@ -197,8 +205,10 @@ with the other blocks on the schematic, unless the row says otherwise.
    * - R6
      - The gate netlist is written by hand from the synthesised netlist.
      - minor
-     - Comes with the OpenROAD flow, which is not built yet.
-     - signoff/pending (sequencer_flow).
+     - The sequencer goes through the stock OpenROAD flow, and the system
+       decks simulate signoff's extraction of its routed GDS (R16).
+     - ``sequencer_flow`` rows and the system benches. The hand-written
+       writer and its test are gone.
    * - R7
      - At code 0 VCM carried every parked plate (12 to 14 pF behind 95 kohm).
      - serious
@@ -262,11 +272,13 @@ that shows it.
        in the same way, ``system_low`` steps at 2 ns, and the booster_n
        compensation fault is drawn as well as entered, because signoff checks
        the merged netlist against the schematic.
-     - A whole CI on a clean clone took 17 min 45 s on 8 cores, and its
-       runs add up to 88.0 CPU-minutes (doc/cost.rst), against 139 before;
-       later CIs of the same benches took 91.1 and 93.8. Open: the slowest
-       runs of system_low (663 s) and system_high (423 s) and ``make``
-       (9 min 0 s) exceed 7 minutes (README, goals).
+     - The CI of that landing took 17 min 45 s on 8 cores and 88.0
+       CPU-minutes, against 139 before. With the routed sequencer and the
+       low range split (P1), a whole CI on a clean clone took 17 min 7 s
+       and 80.1 CPU-minutes (doc/cost.rst). Open: the slowest runs of
+       system_low (484 s), system_high (463 s) and system_low_rewake
+       (448 s), and ``make`` (8 min 59 s), exceed 7 minutes
+       (signoff/pending, run_time_goal).
    * - R10
      - Q sat apart between the ranges and left its limit at a crossing:
        ring-down Q 6.543 at ss, -40 C, 1.62 V with R and C low, 5.70 in the
@@ -370,9 +382,9 @@ was read against the project as it stood.
        allotment per bench in signoff/basetile.toml that leaves room for the
        model and the flow, time-outs unchanged.
      - Allotments stand beside each bench in signoff/basetile.toml and add
-       up to 90 CPU-minutes with signoff/ota.toml; one whole CI used 88.0
-       (doc/cost.rst) and later ones 91.1 and 93.8, so the budget is not
-       held. Time-outs unchanged. Two runs still exceed 7 minutes (R9).
+       up to 104 CPU-minutes with signoff/ota.toml, which leaves 16 of the
+       120 for the model; the last whole CI used 80.1 (doc/cost.rst).
+       Time-outs unchanged. Three runs still exceed 7 minutes (R9).
    * - M4
      - A circuit slip moves both sides of the locked model comparison, so
        model_f0_agreement cannot catch it.
@@ -389,3 +401,140 @@ was read against the project as it stood.
        bench's netlist, and the system decks write ENABLE, HOLD, READY,
        node CM and VCM.
      - doc/datasheet.rst, with the datasheet; not written yet.
+
+Review of the cost landing
+--------------------------
+
+The landing that cut the sign-off's cost was read again with a whole
+``.ci/run`` on a clean clone, ``make`` as a new user runs it, and the
+whole-tile benches on 8 fixed-seed samples at tt with the sequencer's nodes
+written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R15
+     - The drawn OTA's locked row was judged on the schematic, because its
+       bench took IB and VCM from the undrawn ``bias`` (R14's fix), and
+       ``ota`` read SIGNOFF OPEN.
+     - serious
+     - ``ota_gain`` holds the drawn OTA alone, fed from bench sources at
+       the bias cell's measured output at each corner and range and at
+       10 % either side, every value printed (design failure "Drawn OTA's
+       gain row judged on the schematic").
+     - ``signoff run signoff/ota.toml``: SIGNOFF PASS, the row met on the
+       extraction with 85.40 dB or more (fast_hot, high range, 110 %).
+   * - R16
+     - In one mismatch sample of ``system_low`` a flop of the gate netlist
+       flipped with no clock edge, because the kit's cell netlists carry no
+       junction areas and the gate netlist no wires.
+     - serious
+     - The sequencer goes through the stock OpenROAD flow, and its routed
+       GDS is the ``sequencer`` cell's layout, so signoff extracts it C-only
+       and matches it to the flow's ``write_cdl`` netlist. The system decks
+       simulate that extraction, count the gated CLK edges to HOLD's fall
+       and to READY in each wake, and project rows judge the counts
+       exactly. scripts/gates_to_spice.tcl is retired.
+     - CI: every wake at every corner counts 6 and 14 edges (high range)
+       and 25 and 45 (low range). ``make mismatch``: every wake of every
+       sample on its count. ``make convergence`` on tt sample 5: counts
+       equal and every figure within its rule but system_low's sleep
+       current after the ramp, 3.7 % apart (doc/mismatch.rst,
+       signoff/pending). Met, with that miss listed.
+   * - R17
+     - The ring-down fit stopped on clean ringing when two equal samples
+       split one extreme.
+     - moderate
+     - Extremes within a quarter period of each other are one extreme
+       (design failure "Ring-down fit split by equal samples").
+     - tests/ringdown.test on the failing waveform, cut into tests/cases,
+       and on equal, raised and noisy troughs of both signs. ``make
+       mismatch`` fitted every ring-down of its 16 samples (Q 4.27 to
+       5.54). Met.
+   * - R18
+     - Under mismatch a booster can rail its output (GQ's booster_n at
+       37 mV in one draw, Q up to 12.2), a second stable state, and every
+       sample has a booster CM loop with no 0 dB crossing.
+     - serious
+     - Left for the booster and bias work that follows the model: CM sense
+       sized for its offset, one operating point from any start, redrawn.
+     - Open: signoff/pending (booster_cm_mismatch, q_mismatch).
+   * - R19
+     - signoff/pending had dropped unmet figures that no row judges.
+     - moderate
+     - Every unmet figure stands in signoff/pending with where it was
+       measured, project goals and mismatch misses under keys with no
+       colon.
+     - signoff/pending, printed by CI.
+   * - R20
+     - f0 spreads over 8 samples with a standard deviation of 5.0 % (high)
+       and 7.2 % (low) of its mean, following the bias current.
+     - serious
+     - Left for the bias work that follows the model: the bias core and
+       the OTA mirrors sized for matching, with project rows on the spread.
+     - Open: signoff/pending (f0_spread_mismatch).
+
+Review of the fourth cut's plan
+-------------------------------
+
+The plan for this cut was read against the project as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - P1
+     - system_low already ran 663 s at slow_cold, and the routed sequencer
+       or tighter tolerances would push it past the time-out on a slower
+       host.
+     - serious
+     - Measured first: with the routed sequencer and its clock gated after
+       READY, system_low took 750 s at slow_cold (four runs side by side).
+       The low range's scenario is split over two decks that run side by
+       side, each figure printed once, and its CODE step runs outside CI
+       (design failure "Whole-tile transients with the routed sequencer").
+     - CI: slowest runs 484 s (system_low), 463 s (system_high) and 448 s
+       (system_low_rewake), all at slow_cold, and 80.1 CPU-minutes in all
+       (doc/cost.rst). Met against 10 minutes and 120 CPU-minutes; the
+       7-minute goal is missed (signoff/pending).
+   * - P2
+     - A fixed span of IB at every corner would judge the drawn OTA where
+       the tile never runs.
+     - serious
+     - IB at the bias cell's own current at each corner and range, and
+       10 % either side (R15).
+     - ``ota_gain``: ota SIGNOFF PASS.
+   * - P3
+     - A count check within one clock period passes a count that is off by
+       one.
+     - serious
+     - The gated CLK edges from ENABLE to HOLD's fall and to READY are
+       counted in each wake (6 and 14 in the high range, 25 and 45 in the
+       low range) and judged exactly.
+     - Project rows wake_*_edges and rewake_low_*_edges at every corner,
+       and ``make mismatch`` in every sample. Met.
+   * - P4
+     - A convergence run held to 1 % on every figure cannot pass on figures
+       below the simulator's tolerances.
+     - serious
+     - Counts equal, wake, supply, sleep and ring Q within 1 %, figures in
+       mV within 0.1 mV.
+     - ``make convergence`` on tt sample 5 of both low-range decks. Met
+       but for system_low's sleep current after the ramp (3.7 %,
+       doc/mismatch.rst, signoff/pending).
+   * - P5
+     - The model fault's first example moves nothing that the model reads.
+     - serious
+     - The slip goes inside a block that the characterisation reads.
+     - With the model (signoff/pending).

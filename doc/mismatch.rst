@@ -3,41 +3,42 @@ Mismatch
 
 Matching matters in four places: the OTA's DC gain and output CM (input
 pair, folding sinks, PMOS sources and the CMFB error pair), the booster loops
-(each booster's own pair and its CM sense), and the whole tile's wake and
-ring-down, where every OTA's CM error adds at the nodes. ``make mismatch``
-runs ota_ac, booster_loop, system_high and system_low at tt with 8 fixed
-seeds (``signoff sim`` on sweeps/mismatch.toml), outside CI, with the drawn
-OTA's extraction in every bench that holds an ``ota``. The kit's mismatch
+(each booster's own pair and its CM sense), the bias current that sets every
+gm, and the whole tile's wake and ring-down, where every OTA's CM error adds
+at the nodes and the sequencer must count its wake in every draw. ``make
+mismatch`` runs ota_ac, booster_loop, system_high, system_low and
+system_low_rewake at tt with 8 fixed seeds (``signoff sim`` on
+sweeps/mismatch.toml), outside CI, with the drawn OTA's and the routed
+sequencer's extractions in every bench that holds them. The kit's mismatch
 models draw each device on its own, so every repeated instance gets its own
 draw. The CI keeps its own 8-sample rows on the code steps of biquad_ac.
 
 The figures below come from the run of ``make mismatch`` on the design with
-Gear integration in the system decks and the extra booster_p compensation in
-ota_q. A first run, with the trapezoidal rule in the system decks, read late
-or missing READY edges and two false ring-down figures; they came from the
-integration and not from the circuit (design failure "Sequencer counts
-corrupted by the integration method").
+the routed sequencer and its clock gated after READY, and the low range's
+scenario split over system_low and system_low_rewake.
 
 What held
 ---------
 
-- Both system benches wake on their count in every sample (270.37 to
-  270.41 ns and 890.38 to 890.41 ns) with 1.59 mV of CM error at READY or
-  less, sleep reads 0.53 uA or less, and Q from the ring-down lies between
-  4.70 and 5.51 in the high range and 4.14 and 5.06 in the low range.
-- The OTA's DC gain stays at 90.2 dB or more in every sample and range.
-- The CI's own 8-sample rows on the code steps read 5.42 % and 5.41 % at
-  worst (tt sample 4, in the CI run).
+- Every wake of the three system benches counts its gated CLK edges exactly
+  in every sample: HOLD falls on edge 6 and READY rises on edge 14 in the
+  high range, 25 and 45 in the low range. READY comes 271.23 to 271.37 ns
+  and 891.28 to 891.37 ns after ENABLE.
+- The CM error at READY is 1.67 mV or less, sleep reads 0.56 uA or less,
+  and Q from the ring-down lies between 4.36 and 5.27 in the high range and
+  4.27 and 5.54 in the low range.
+- The OTA's DC gain stays at 90.1 dB or more in every sample and range.
 
 What misses
 -----------
 
-No sign-off row judges these samples, so the misses are recorded here.
+No sign-off row judges these samples, so the misses are recorded here and in
+signoff/pending.
 
-- Booster CM loops. In every sample one
-  booster's CM loop has no 0 dB crossing, so booster_loop stops there and
-  prints no margin. The loop bench stops at the first such loop, so the
-  loops after it in a sample were not read.
+- Booster CM loops. In every sample one booster's CM loop has no 0 dB
+  crossing, so booster_loop stops there and prints no margin. The loop bench
+  stops at the first such loop, so the loops after it in a sample were not
+  read.
 
   .. list-table::
      :header-rows: 1
@@ -49,44 +50,64 @@ No sign-off row judges these samples, so the misses are recorded here.
        - ota booster_p CM
        - -1.0 dB
      * - 2
-       - ota booster_n CM
-       - -0.4 dB
+       - ota booster_p CM
+       - -0.8 dB
      * - 3
        - ota booster_p CM
-       - -0.8 dB
+       - -0.7 dB
      * - 4
-       - ota booster_p CM
-       - -0.9 dB
+       - ota booster_n CM
+       - -0.8 dB
      * - 5
        - ota booster_p CM
-       - -0.7 dB
-     * - 6
-       - ota_q booster_p CM
        - -0.8 dB
-     * - 7
-       - ota_q booster_n CM
-       - -53.6 dB
-     * - 8
+     * - 6
        - ota booster_p CM
        - -0.7 dB
+     * - 7
+       - ota booster_p CM
+       - -2.6 dB
+     * - 8
+       - ota booster_p CM
+       - -1.2 dB
 
   A CM loop that peaks near 0 dB has lost most of its gain, which is what a
   sense pair driven to one side of its range gives. The sense pairs are
   short lvt devices (0.15 um in booster_p, 0.35 um in booster_n), whose
   offset is a large part of that range. No run has yet swept the offset to
-  confirm this. The differential boost survives, as the DC gain shows, but
-  the booster's CM node is no longer held at its reference. Longer and
-  wider sense pairs, or a sense tail with more range, are the next step, and
-  the drawn ota must be redrawn with them.
-- OTA output CM alone. The OTA in the ota_ac
-  fixture settles -20.7, 26.2, -33.1, -23.5, -53.0, 14.8, -19.1 and
-  31.8 mV from VCM in samples 1 to 8 (2.2 mV without mismatch). The sweep
-  row bounds only the upper side (at most 10 mV), so the table marks three
-  samples outside, while all eight are outside 10 mV in magnitude. In the tile
-  the settled node CM lies 0.2 to 40.8 mV from VCM over the samples (from
-  the cm_offset_mv lines of the system benches), against the project's
-  10 mV. The error pair and the averaging resistors of the CMFB set this
-  offset.
+  confirm this. The differential boost survives, as the DC gain shows.
+- OTA output CM alone. The OTA in the ota_ac fixture settles 12.9, -14.2,
+  5.3, -6.9, 16.0, -11.3, 23.5 and 0.3 mV from VCM in samples 1 to 8
+  (2.1 mV without mismatch), so five samples lie outside 10 mV in magnitude.
+  The sweep row bounds only the upper side, so its table marks three. In the
+  tile the settled node CM lies up to 39.0 mV from VCM over the samples
+  (cm_offset_mv of the system benches), against the project's 10 mV. The
+  CMFB's error pair and averaging resistors set this offset.
 
+Convergence of the whole-tile transients
+----------------------------------------
+
+``make convergence`` reruns tt sample 5 of system_low and system_low_rewake
+from their run folders at reltol = 1e-4 and compares every printed figure
+with the run at the decks' own tolerances: counts must be equal, wake,
+supply, sleep and ring Q within 1 %, figures in mV within 0.1 mV.
+
+The run on the design of this record took 925 and 922 s at reltol = 1e-4,
+against 529 and 341 s for the samples' own runs inside ``make mismatch``.
+
+- Both decks count the same edges (25 and 45), and wake, supply, ring f0 and
+  ring Q agree within 0.04 %. Every figure in mV agrees within 0.01 mV.
+- system_low_rewake holds every rule: its sleep current after the burst
+  moves 0.5 %.
+- system_low misses one: its sleep current after the ramp reads 0.1224 uA
+  at the decks' tolerances and 0.1269 uA at reltol = 1e-4 (3.7 %). The same
+  figure moves 6.1 % at tt without mismatch. With the sequencer's and the
+  bias's supplies split out in a copy of that run (450 ns long), 2 nA of the
+  7 nA difference was the sequencer's, none the bias's and the rest the
+  biquad's. We read it as current into nodes that are still settling 110
+  to 205 ns after the ramp, which the integration's tolerance moves. The
+  runs do not show which nodes. The figure lies
+  far inside its limits (2 uA, and 1 uA as the project's goal), and the miss
+  stands in signoff/pending.
 
 .. include:: mismatch_figures.rst

@@ -26,15 +26,19 @@ every OTA has a continuous-time resistor-averaging CMFB.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-6f27972, which ended at 00:53 UTC on 2026-12-24 (17 min 45 s on 8 cores), that is one whole `signoff run signoff/basetile.toml` and one
-`signoff run signoff/ota.toml` in ngspice, at tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R
-and C low), with 8 fixed-seed mismatch samples at tt for the code steps. The
-worst value over every corner and every printed line is shown. "Drawn" means
-that each `ota` in the bench is the C-only extraction of the drawn OTA (Magic's
-netlist with its parallel fingers merged), while `ota_q`, the arrays, the bias
-and the sequencer are schematics with junction areas and estimated wire loads.
-No figure comes from the Verilog-A model, which is not built yet.
+c50fef6, whose last run ended at 06:55 UTC on 2026-12-24 (17 min 7 s on
+8 cores), that is one whole `signoff run signoff/basetile.toml` and one
+`signoff run signoff/ota.toml`, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R and C low), with 8
+fixed-seed mismatch samples at tt for the code steps. The worst value over
+every corner and every printed line is shown. In the netlist column, "drawn"
+means that each `ota` in the bench is the C-only extraction of the drawn OTA
+(Magic's netlist with its parallel fingers merged), and "drawn, routed" that
+the sequencer is also the C-only extraction of its routed layout, while
+`ota_q`, the arrays and the bias are schematics with junction areas and
+estimated wire loads. "Routed" figures come from OpenSTA and the detailed
+router on the routed sequencer. No figure comes from the Verilog-A model,
+which is not built yet.
 
 | figure | limit | worst | where | bench | netlist |
 |---|---|---|---|---|---|
@@ -49,60 +53,71 @@ No figure comes from the Verilog-A model, which is not built yet.
 | Q at code 0 / 31, high range | 3.5 to 6.5 | 4.72 to 5.15 / 4.68 to 4.77 | over the corners | biquad_ac | drawn |
 | Q at code 0 / 31, low range | 3.5 to 6.5 | 4.69 to 4.91 / 5.05 to 5.13 | over the corners | biquad_ac | drawn |
 | OTA DC gain, high / low range | at least 60 dB | 85.6 / 87.3 dB | fast_hot | ota_ac | drawn |
-| drawn OTA alone, DC gain | at least 60 dB | 85.6 dB | fast_hot | ota_gain | drawn |
+| drawn OTA alone, DC gain, at the bias cell's current and 10 % either side | at least 60 dB | 85.4 dB | fast_hot | ota_gain | drawn |
 | booster loop phase margin, high / low | at least 50 deg | 56.1 / 53.95 deg | slow_cold / tt | booster_loop | drawn |
 | CMFB node loop phase margin, high / low | at least 55 deg | 62.9 / 60.2 deg | fast_hot | cmfb_loop | drawn |
 | OTA start-up, slowest case | at most 150 ns | 139.6 ns | slow_cold | bias_startup | drawn |
-| wake, ENABLE to READY, high / low range | at most 300 / 1000 ns | 270.8 / 890.7 ns | slow_cold | system_high, system_low | drawn |
-| CM at READY against settled, high / low range | at most 10 mV | 1.88 / 1.15 mV | slow_cold | system_high, system_low | drawn |
-| sleep current, high / low range | at most 2 uA | 0.627 / 0.662 uA | fast_hot | system_high, system_low | drawn |
-| supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.820 / 0.246 mA | tt | system_high, system_low | drawn |
-| Q from the ring-down, high / low range | 3.5 to 6.5 | 4.77 to 5.18 / 4.69 to 4.93 | over the corners | system_high, system_low | drawn |
-| wake, high range (stretch) | at most 150 ns | 270.8 ns (missed) | slow_cold | system_high | drawn |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | sequencer_tb | RTL |
+| wake after the ramp, ENABLE to READY, high / low range | at most 300 / 1000 ns | 272.4 / 892.4 ns | slow_cold | system_high, system_low | drawn, routed |
+| CM at READY against settled, high / low range | at most 10 mV | 1.62 / 0.18 mV | slow_cold | system_high, system_low | drawn, routed |
+| sleep current, high / low range | at most 2 uA | 0.634 / 0.166 uA | fast_hot | system_high, system_low | drawn, routed |
+| supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.815 / 0.241 mA | tt | system_high, system_low | drawn, routed |
+| Q from the ring-down, high / low range | 3.5 to 6.5 | 4.77 to 5.18 / 4.69 to 4.93 | over the corners | system_high, system_low | drawn, routed |
+| wake, high range (stretch) | at most 150 ns | 272.4 ns (missed) | slow_cold | system_high | drawn, routed |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, RTL and routed netlist | sequencer_tb | RTL |
+| sequencer setup / hold slack, slow corner, 5 % derate | at least 0 ns | 5.824 / 0.899 ns | ss_n40C_1v60 | sequencer_flow | routed |
+| sequencer setup / hold slack, fast corner, 5 % derate | at least 0 ns | 7.460 / 0.299 ns | ff_100C_1v95 | sequencer_flow | routed |
+| sequencer routing violations | 0 | 0 | detailed route | sequencer_flow | routed |
 
 The project holds these goals of its own beside the specification's rows:
 
 | goal | bound | worst | where | bench |
 |---|---|---|---|---|
-| CM at READY against settled, high / low | at most 5 mV | 1.88 / 1.15 mV | slow_cold | system_high, system_low |
-| slope of the node CM in the settled window, high / low | at most 20 mV/us | 0.80 / 9.21 mV/us | slow_cold | system_high, system_low |
-| settled node CM against VCM, high / low | at most 10 mV | 18.2 / 18.2 mV (missed) | slow_cold / fast_hot | system_high, system_low |
-| VCM at READY against settled, high / low | at most 1 mV | 0.22 / 0.03 mV | slow_cold | system_high, system_low |
-| sleep current | at most 1 uA | 0.662 uA | fast_hot | system_high, system_low |
+| CM at READY against settled, high / low, both wakes | at most 5 mV | 1.62 / 1.10 mV | slow_cold | system_high, system_low, system_low_rewake |
+| slope of the node CM in the settled window, high / low | at most 20 mV/us | 0.74 / 9.28 mV/us | slow_cold | system_high, system_low, system_low_rewake |
+| settled node CM against VCM, high / low | at most 10 mV | 18.2 / 18.2 mV (missed) | slow_cold / fast_hot | system_high, system_low, system_low_rewake |
+| VCM at READY against settled, high / low | at most 1 mV | 0.10 / 0.02 mV | slow_cold / fast_hot | system_high, system_low, system_low_rewake |
+| sleep current, after the ramp and after a burst | at most 1 uA | 0.650 uA | fast_hot | system_high, system_low, system_low_rewake |
+| gated CLK edges to HOLD's fall / to READY, every wake, high / low | exactly 6 / 14, 25 / 45 | 6 / 14, 25 / 45 | every corner | system_high, system_low, system_low_rewake |
+| wake after a short sleep, low range (locked limits applied) | at most 1000 ns, CM at most 10 mV | 892.3 ns, 1.10 mV | slow_cold | system_low_rewake |
 | array bit weights against the code span | 0.97 to 1.03 | 0.9997 to 1.0028 | fast_hot | cap_array_ac |
 | OTA start-up, high range, inside the interface rule | at most 50 ns at slow_cold | 83.6 ns (missed) | slow_cold | bias_startup |
-| one run of a bench | at most 7 minutes | 663 s (missed) | system_low at slow_cold | all |
-| all runs of one CI | at most 90 CPU-minutes | 88.0 (91.1 and 93.8 in the CIs of 3221a05 and de02c89, same benches, missed) | the run above | all |
+| one run of a bench | at most 7 minutes | 484 s (missed) | system_low at slow_cold | all |
+| all runs of one CI | at most 120 CPU-minutes | 80.1 | the run above | all |
 
 The cost of that sign-off is in doc/cost.rst, written by `make cost` from its
-run folders: each bench's slowest run, its number of runs and the sum. Two
-benches run past 7 minutes there, system_low (663 s at slow_cold) and
-system_high (423 s at tt), so on a host three times slower both would still
-hit their 20-minute time-out (system_low would need about 33 minutes). The
-causes and the attempts are in doc/design_failures.rst ("System transients
-over their run time").
+run folders: each bench's slowest run, its number of runs and the sum. All
+runs took 80.1 CPU-minutes. Three runs pass 7 minutes there, all at
+slow_cold: system_low (484 s), system_high (463 s) and system_low_rewake
+(448 s). Each is inside the 10 minutes that one run may take here, but on a
+host three times slower system_low would need about 24 minutes, past its
+20-minute time-out. The low range's scenario runs as two decks side by side,
+and its CODE step outside CI (doc/design_failures.rst, "Whole-tile transients
+with the routed sequencer").
 
-Outside CI, `make crossings` ran each block's shortest bench at four crossed
-corners and `make mismatch` ran the system benches, ota_ac and booster_loop
-with 8 fixed seeds at tt (doc/crossings.rst, doc/mismatch.rst). Both ran before
-the drawn OTA's fingers were merged, which leaves the figures at the corners
-unchanged but moves the mismatch draws. At the crossings every wake, sleep,
-supply, gain, loop and Q figure holds; the settled node CM reaches 53.4 mV at
-ff, 85 C, 1.62 V, and the high-range start-up 63.0 ns at ss with R and C low,
-against the project's goals. Under mismatch one booster CM loop per sample has
-no 0 dB crossing and the OTA's output CM lies up to 53 mV from VCM. In CI's
-mismatch samples of biquad_ac, sample 3 reads Q up to 12.2 in the low range,
-because GQ's booster_n output rails; Q is judged at the corners only. The two
-crossing misses stay in `signoff/pending` under the goal rows; no sign-off row
-judges the mismatch samples, so those misses are recorded in doc/mismatch.rst
-and doc/design_failures.rst.
+Outside CI, on this design, `make mismatch` ran the system benches, ota_ac
+and booster_loop with 8 fixed seeds at tt, `make convergence` reran its
+sample 5 of both low-range decks at reltol = 1e-4, and `make code-step` ran
+the low range's CODE step at the three corners (doc/mismatch.rst,
+doc/code_step.rst). Every wake of every sample reaches READY on its count,
+and every figure of the convergence run holds but the sleep current after
+the ramp, which reads 3.7 % apart (0.122 against 0.127 uA). Under mismatch
+one booster CM loop per sample has no 0 dB crossing, the OTA's output CM
+lies up to 23.5 mV from VCM and the tile's settled node CM up to 39.0 mV. In
+CI's mismatch samples of biquad_ac, f0 spreads with a standard deviation of
+5.0 % (high range) and 7.2 % (low range) of its mean, and sample 3 reads Q up
+to 12.2 in the low range, because GQ's booster_n output rails; no row judges
+f0 or Q under mismatch. `make crossings` last ran before the drawn OTA's
+fingers were merged and before the sequencer was routed (doc/crossings.rst).
+At the crossings every wake, sleep, supply, gain, loop and Q figure held; the
+settled node CM reached 53.4 mV at ff, 85 C, 1.62 V, and the high-range
+start-up 63.0 ns at ss with R and C low, against the project's goals. Every
+miss stands in `signoff/pending` with its figure.
 
 The drawn OTA covers 29,408 um2 (ota.area_um2) and its extraction holds
 1,979 fF of wiring capacitance (ota.wiring_fF); Magic and KLayout find no DRC
 error and netgen matches it to its schematic. The open items, among them the
-missed goals, the Verilog-A model and the sequencer's OpenROAD flow, are listed
-with their reasons in `signoff/pending`. The datasheet is not written yet.
+missed goals and the Verilog-A model, are listed with their reasons in
+`signoff/pending`. The datasheet is not written yet.
 
 ## The drawn OTA
 
@@ -130,22 +145,46 @@ bias_startup and ota_ac within 0.05 %.
 `doc/layout.png` is generated by `make layout-png` (scripts/layout_png.py,
 KLayout from `$PYTHON_EXE`).
 
+## The sequencer
+
+`rtl/sequencer.sv` releases the bias, then HOLD, then raises READY, counting
+gated CLK edges: HOLD falls on edge 6 and READY rises on edge 14 in the high
+range, 25 and 45 in the low range. Every flip-flop sits behind the pin gate
+(one and2 of CLK and ENABLE, so nothing toggles in sleep) and the kit's clock
+gate `sky130_fd_sc_hd__dlclkp_1`, which stops their clock while READY holds
+and RANGE is unchanged, so the counter's edges stay out of the running filter.
+
+`make netlists` takes it through the stock OpenROAD flow for sky130hd
+(`flow/config.mk` and `flow/sequencer.sdc`: 50 MHz, a 5 % derate on both edges,
+the slow ss_n40C_1v60 and fast ff_100C_1v95 Liberty). It then draws each pin
+shape of the routed GDS on its metal (`flow/draw_pins.py`), writes the routed
+netlist with `write_cdl` in the tile's port order (`flow/order_ports.tcl`),
+checks the clock structure on the final netlist
+(`scripts/check_sequencer_clocks.tcl`), and has signoff extract the GDS C-only
+and match it to that netlist. `signoff/basetile.toml` gives `sequencer` that
+layout, so the system decks simulate the routed sequencer with its junctions
+and wires (969 transistors, 3,414 capacitors). `sequencer_flow` times the
+routed design at the slow and the fast corner with OpenSTA and counts the
+detailed router's violations. The Icarus bench runs on the RTL and on the
+routed netlist with the kit's Verilog models.
+
 ## Set-up and use
 
 The tools come with the machine image: ngspice 45, Magic, netgen, KLayout,
-Yosys with read_slang, Icarus Verilog 13, tclsh 8.6 with tcllib, the SKY130 kit
-under `$PDK_ROOT`, and `signoff`. On a fresh machine:
+Yosys with read_slang, OpenROAD with the stock flow under `$FLOW_HOME`, Icarus
+Verilog 13, tclsh 8.6 with tcllib, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`. On a fresh machine:
 
 ```
-make          # builds the sequencer netlist and the drawn OTA, runs the whole tile at tt in both ranges
+make          # routes the sequencer, draws the OTA, runs the whole tile at tt in both ranges
 make test     # the project's tests: measurement scripts, loop cut, tables, sequencer bench
 ```
 
 `make` ends with a table of the tile's figures at tt in both ranges (wake, CM
 at READY, f0 and Q from the ring-down, supply and sleep current), read from the
-two whole-tile runs under `build/tile`. On a clean clone on 8 cores it took
-9 min 0 s, set by system_low, against the project's goal of 7 minutes, which
-it misses (doc/design_failures.rst, "System transients over their run time").
+three whole-tile runs under `build/tile`. On a clean clone on 8 cores, with
+two other runs on the host, it took 8 min 59 s, against the project's goal of
+7 minutes, which it misses.
 
 `make signoff` runs the whole sign-off of both configurations, and `make cost`
 then writes doc/cost.rst from its run folders. `.ci/run`
@@ -156,7 +195,9 @@ installs what it needs and runs the build, the tests and every configuration in
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with R and C low; ff with R and C high | doc/crossings.rst |
-| `make mismatch` | system_high, system_low, ota_ac and booster_loop with 8 fixed seeds at tt | doc/mismatch.rst |
+| `make mismatch` | system_high, system_low, system_low_rewake, ota_ac and booster_loop with 8 fixed seeds at tt | doc/mismatch.rst |
+| `make convergence` | tt sample 5 of system_low and system_low_rewake again at reltol = 1e-4, against the run of `make mismatch` | doc/mismatch.rst |
+| `make code-step` | system_low_code (the low range's CODE step 0 to 31 to 0) at tt, slow_cold and fast_hot | doc/code_step.rst |
 
 ## Sign-off
 
@@ -194,9 +235,10 @@ its reason.
 | spice/ | one block a file: ota, ota_q, booster_n, booster_p, cmfb, cap_array, bias, biquad, basetile |
 | layout/ | the drawn OTA's Magic script and its make fragment |
 | rtl/ | sequencer.sv and its make fragment |
+| flow/ | the sequencer's OpenROAD configuration, SDC, pin and port-order scripts |
 | benches/ | ngspice decks and command benches of the sign-off |
-| scripts/ | synthesis, gate netlist writer, loop cut, finger merge, measurement post-processors, tables, sign-off cost |
+| scripts/ | clock-structure check, loop cut, finger merge, measurement post-processors, tables, sign-off cost |
 | signoff/ | configurations, locked limits, open list |
-| sweeps/ | configurations of the recorded crossing and mismatch sweeps |
+| sweeps/ | configurations of the recorded crossing, mismatch and CODE-step sweeps |
 | tests/ | tests of the scripts, the sequencer bench, planted faults |
 | doc/ | design review, design failures, crossings, mismatch, sign-off cost, layout picture |
