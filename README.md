@@ -150,9 +150,10 @@ KLayout from `$PYTHON_EXE`).
 `rtl/sequencer.sv` releases the bias, then HOLD, then raises READY, counting
 gated CLK edges: HOLD falls on edge 6 and READY rises on edge 14 in the high
 range, 25 and 45 in the low range. Every flip-flop sits behind the pin gate
-(one and2 of CLK and ENABLE, so nothing toggles in sleep) and the kit's clock
-gate `sky130_fd_sc_hd__dlclkp_1`, which stops their clock while READY holds
-and RANGE is unchanged, so the counter's edges stay out of the running filter.
+(one and2 of CLK and ENABLE, so nothing behind it toggles in sleep) and the
+kit's clock gate `sky130_fd_sc_hd__dlclkp_1`, which stops their clock while
+READY holds and RANGE is unchanged, so the counter's edges stay out of the
+running filter.
 
 `make netlists` takes it through the stock OpenROAD flow for sky130hd
 (`flow/config.mk` and `flow/sequencer.sdc`: 50 MHz, a 5 % derate on both edges,
