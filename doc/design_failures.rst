@@ -356,6 +356,9 @@ Sleep current after the ramp apart at reltol = 1e-4
     before each window gave the same two figures (0.120013 and 0.127334 uA
     in a 450 ns copy of the run), so the measurement was not the cause and
     they were not kept. With supplies split out in that copy, 2 nA of the
-    difference was the sequencer's and the rest the biquad's. The figure
+    difference was the sequencer's and the rest the biquad's. A later window
+    (ENABLE at 1010 ns) read 0.0255 and 0.0328 uA, so most of the figure is
+    nodes still settling after the ramp, and the two tolerances stay about
+    7 nA apart however late the window is. No fix was made: the figure
     stays about eight times inside the project's 1 uA goal, and the miss is
     listed in signoff/pending.

@@ -104,9 +104,13 @@ against 529 and 341 s for the samples' own runs inside ``make mismatch``.
   figure moves 6.1 % at tt without mismatch. With the sequencer's and the
   bias's supplies split out in a copy of that run (450 ns long), 2 nA of the
   7 nA difference was the sequencer's, none the bias's and the rest the
-  biquad's. We read it as current into nodes that are still settling 110
-  to 205 ns after the ramp, which the integration's tolerance moves. The
-  runs do not show which nodes. The figure lies
+  biquad's. With ENABLE moved to 1010 ns in the same copy, the window 900 to
+  1000 ns read 0.0255 and 0.0328 uA, so most of the 0.12 uA read 110 to
+  205 ns after the ramp is nodes still settling, and the two tolerances stay
+  about 7 nA apart in either window. That is an absolute spread of the
+  simulation, which a 1 % bound on a current of 0.1 uA cannot hold, much as
+  the review found for figures in mV. The runs do not show which nodes. The
+  figure lies
   far inside its limits (2 uA, and 1 uA as the project's goal), and the miss
   stands in signoff/pending.
 
