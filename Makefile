@@ -3,7 +3,7 @@ BUILD := build
 CONFIG := signoff/basetile.toml
 export PDK_ROOT
 
-.PHONY: all tile netlists test signoff cost crossings mismatch code-step convergence clean
+.PHONY: all tile netlists model test signoff cost crossings mismatch code-step convergence model-linearity clean
 
 all: tile
 
@@ -15,6 +15,13 @@ tile: netlists layout
 
 netlists: sequencer-flow
 
+# MODEL
+model: $(BUILD)/model/gm_cell.osdi
+
+$(BUILD)/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # TESTS
 TCL_TESTS := $(wildcard tests/*.test)
 
@@ -22,7 +29,7 @@ test: sequencer-tb sequencer-tb-gates
 	tclsh tests/run_all.tcl $(TCL_TESTS)
 
 # SIGN-OFF
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 	signoff run signoff/ota.toml
 
@@ -58,6 +65,14 @@ code-step: netlists layout
 	grep -H '^code_step_cm_mv' $(BUILD)/sweeps/code_step/spec/system_low_code/*/run.log; \
 	exit $$status
 
+# The model's two-tone IM3 against the transistor biquad's at tt, code 16, high range.
+model-linearity: netlists layout model
+	signoff sim sweeps/model_linearity.toml model twotone_tran --corner tt -j 2 \
+		--out $(BUILD)/sweeps/model_linearity > $(BUILD)/sweeps_model_linearity.log 2>&1; status=$$?; \
+	tclsh scripts/model_linearity.tcl $(BUILD)/sweeps/model_linearity/spec > $(BUILD)/model_linearity.csv && \
+	mv $(BUILD)/model_linearity.csv doc/model_linearity.csv && cat doc/model_linearity.csv && \
+	exit $$status
+
 # One tt sample of `make mismatch` rerun at reltol = 1e-4, compared figure by figure with its
 # own run. signoff names a sample's folder CORNER_sample_N. The benches rerun side by side, the
 # table goes to build/sweeps/convergence.txt, failures too, and then the target fails if a
@@ -87,4 +102,5 @@ clean:
 	rm -rf $(BUILD)
 
 -include rtl/sequencer.mk
+-include doc/datasheet.mk
 -include layout/layout.mk

@@ -23,6 +23,31 @@ meas tran enable_1 when v(enable)=$&half rise=1
 meas tran ready_1 when v(ready)=$&half rise=1
 meas tran hold_fall_1 when v(xtile.hold)=$&half fall=1
 
+* WAKE CURVE
+* The first wake for the datasheet, from 20 ns before ENABLE to 100 ns after READY, on a 1 ns
+* grid in a plot of its own so that wake.txt stays small. The singlescale and vecnames settings
+* are cleared again, because ring.txt is written with a time column for each vector.
+let curve_from = enable_1 - 20n
+let curve_to = ready_1 + 100n
+set tran_plot = $curplot
+setplot new
+set curve_plot = $curplot
+let time = {$tran_plot}.curve_from + vector(floor(({$tran_plot}.curve_to - {$tran_plot}.curve_from) / 1n) + 1) * 1n
+setscale time
+let enable = interpolate({$tran_plot}.v(enable))
+let hold = interpolate({$tran_plot}.v(xtile.hold))
+let ready = interpolate({$tran_plot}.v(ready))
+let cm1 = interpolate({$tran_plot}.cm1)
+let cm2 = interpolate({$tran_plot}.cm2)
+let vcm = interpolate({$tran_plot}.v(xtile.vcm))
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt enable hold ready cm1 cm2 vcm
+unset wr_singlescale
+unset wr_vecnames
+setplot $tran_plot
+destroy $curve_plot
+
 * GATED CLOCK EDGES
 * ENABLE rises while CLK is low, so every CLK rise after it passes the pin gate.
 let clk_high = v(clk) gt half
