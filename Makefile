@@ -3,7 +3,7 @@ BUILD := build
 CONFIG := signoff/basetile.toml
 export PDK_ROOT
 
-.PHONY: all tile netlists model test signoff cost crossings mismatch code-step convergence model-linearity clean
+.PHONY: all tile netlists model test signoff cost crossings mismatch code-step convergence model-linearity noise clean
 
 all: tile
 
@@ -71,6 +71,13 @@ model-linearity: netlists layout model
 		--out $(BUILD)/sweeps/model_linearity > $(BUILD)/sweeps_model_linearity.log 2>&1; status=$$?; \
 	tclsh scripts/model_linearity.tcl $(BUILD)/sweeps/model_linearity/spec > $(BUILD)/model_linearity.csv && \
 	mv $(BUILD)/model_linearity.csv doc/model_linearity.csv && cat doc/model_linearity.csv && \
+	exit $$status
+
+# Noise of the transistor biquad from .noise at the sign-off corners (doc/noise.rst).
+noise: netlists layout
+	signoff sim sweeps/noise.toml noise --corner tt,slow_cold,fast_hot -j $(JOBS) \
+		--out $(BUILD)/sweeps/noise > $(BUILD)/sweeps_noise.log 2>&1; status=$$?; \
+	grep -H -E '_(out|in)_nv_per_rthz|_out_uv_rms|dynamic_range_db' $(BUILD)/sweeps/noise/spec/noise/*/command.log; \
 	exit $$status
 
 # One tt sample of `make mismatch` rerun at reltol = 1e-4, compared figure by figure with its

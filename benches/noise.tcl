@@ -172,7 +172,7 @@ foreach {range level next_ib start stop} $ranges {
             if {$value <= 0} { incr bias_silent }
             set bias_power [expr {$bias_power + $value * $value}]
         }
-        if {$bias_count == 0} { loop_bench::fail "no bias resistors among the noise sources" }
+        if {$bias_count == 0 || $bias_silent > 0} { loop_bench::fail "bias resistors: $bias_count among the noise sources, $bias_silent silent" }
         puts "bias resistor elements: $bias_count, silent $bias_silent"
         puts [format "%s_bias_resistors_uv_rms = %.4f" $name [expr {sqrt($bias_power) * 1e6}]]
 

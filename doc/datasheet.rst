@@ -154,18 +154,33 @@ The drawn OTA, from its GDS (``make layout-png``).
 Noise
 -----
 
-Noise is not estimated yet. ngspice has no periodic noise analysis and its
-devices are silent in a transient, so the figure will be an estimate from a
-``.noise`` run of the biquad and will say so.
+Noise is an estimate from ngspice's ``.noise`` analysis of the transistor
+biquad at its operating point (``make noise``, doc/noise.rst). ngspice has no
+periodic noise analysis and its devices are silent in a transient, so the
+clocked parts are left out: after READY the sequencer is idle and the array
+switches are static. The input-referred density includes the 50 ohm source
+resistors. The figures are from ``signoff sim sweeps/noise.toml noise --corner
+tt,slow_cold,fast_hot`` at commit 1a3581c (extracted ``ota``, schematic
+``ota_q``, arrays and bias).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - figure, code 16
      - high range
      - low range
-     - source
-   * - input-referred noise, integrated over the band at tt
-     - not estimated
-     - not estimated
-     - to be filled from a ``.noise`` run
+   * - output density at f0, tt
+     - 184.9 nV/rtHz
+     - 418.9 nV/rtHz
+   * - input-referred density at f0, tt
+     - 181.8 nV/rtHz
+     - 434.9 nV/rtHz
+   * - output noise between the -3 dB points, tt (min to max over the corners)
+     - 281.7 uV rms (225.7 to 348.0)
+     - 311.4 uV rms (242.4 to 386.5)
+   * - dynamic range of a 50 mV peak output tone over that noise, tt (min over the corners)
+     - 42.0 dB (40.1)
+     -
+
+The passband holds about half of the resonance's noise power, so the output
+noise over all frequencies is about 1.4 times the in-band figure.

@@ -362,3 +362,32 @@ Sleep current after the ramp apart at reltol = 1e-4
     7 nA apart however late the window is. No fix was made: the figure
     stays about eight times inside the project's 1 uA goal, and the miss is
     listed in signoff/pending.
+
+Model Q off at slow_cold
+    The first model fitted each transconductor over the range's nominal
+    band (10 to 25 MHz) and gave each input a plain capacitance. Its f0
+    agreed with the transistors within 1.6 % at every code, but its Q read
+    17 % high at slow_cold, code 0, high range (5.70 against 4.86). The
+    input of ``ota`` has a loss that grows as w^2 (about 2 uS at 18 MHz at
+    slow_cold), which loads V1 and V2, and at slow_cold the tuning range
+    sits at 6.7 to 18 MHz, below the band of the fit. The cell now has a
+    resistance in series with its input capacitance, fitted to Re(Y11), and
+    the model is fitted a second time over the band from its own f0 at code
+    31 to its f0 at code 0. The largest Q error is now 5.8 % (fast_hot).
+
+Model's cubic term turned gm over
+    With a pure cubic, the model's two-tone at 100 mV tones read +21 dBc at
+    slow_cold, because ``gm vd + g3 vd^3`` turns over at vd = 0.1 V there.
+    A compressive cubic term is now carried by a tanh with the same gm and
+    cubic term. A zero series resistance written as a voltage branch also
+    stopped the transient (time step too small); the cell now takes 1 ohm or
+    more and writes the branch as a conductance.
+
+Model fault not caught
+    The first model fault drove ``ota_q``'s segment 1 switch from RANGE
+    instead of RANGEB. The model's Q moved to 3.82 to 5.37 at the three
+    corners, inside the 3.5 to 6.5 window, because GQ's pairs run in weak
+    inversion and their gm follows the tail current rather than the width
+    that the segment adds. The fault is now segment 1's gates crossed, which
+    halves GQ in the high range (Q 9.3 to 11.3).
+

@@ -275,10 +275,11 @@ that shows it.
      - The CI of that landing took 17 min 45 s on 8 cores and 88.0
        CPU-minutes, against 139 before. With the routed sequencer and the
        low range split (P1), a whole CI on a clean clone took 17 min 7 s
-       and 80.1 CPU-minutes (doc/cost.rst). Open: the slowest runs of
-       system_low (484 s), system_high (463 s) and system_low_rewake
-       (448 s), and ``make`` (8 min 59 s), exceed 7 minutes
-       (signoff/pending, run_time_goal).
+       and 80.1 CPU-minutes. With the model's benches added, the CI of
+       1a3581c took 17 min 9 s and 85.9 CPU-minutes (doc/cost.rst). Open:
+       the slowest runs of system_low_rewake (446 s), system_high (445 s)
+       and system_low (444 s), and ``make`` (8 min 59 s at the sequencer's
+       landing), exceed 7 minutes (signoff/pending, run_time_goal).
    * - R10
      - Q sat apart between the ranges and left its limit at a crossing:
        ring-down Q 6.543 at ss, -40 C, 1.62 V with R and C low, 5.70 in the
@@ -365,14 +366,19 @@ was read against the project as it stood.
      - serious
      - The model's characterisation takes IB and VCM from the ``bias`` cell
        at the corner and range, as the OTA benches now do (R14).
-     - ``model``, with the model (signoff/pending).
+     - ``model`` at every corner: f0 within 0.68 % of the transistors at
+       every code of both ranges (model_f0_agreement, at most 3 %). Met
+       (doc/model.rst).
    * - M2
      - Most of each node's capacitance (the fixed MIMs and wire loads of
        ``biquad``) lies in no characterised block and moves with the MIM
        corner.
      - serious
      - Every part of each node's capacitance is measured at the corner.
-     - ``model`` at slow_cold and fast_hot, with the model (signoff/pending).
+     - ``model_nodes.sp`` measures each node outside the OTAs at every code
+       on ``biquad`` without its OTAs, and the OTA ports come from the
+       characterisation. ``model`` at slow_cold and fast_hot: f0 within
+       0.68 % and 0.66 %. Met.
    * - M3
      - The CI budget leaned on reusing one operating point across codes,
        which ngspice cannot do, left out the model's sweeps, and could be met
@@ -382,8 +388,8 @@ was read against the project as it stood.
        allotment per bench in signoff/basetile.toml that leaves room for the
        model and the flow, time-outs unchanged.
      - Allotments stand beside each bench in signoff/basetile.toml and add
-       up to 104 CPU-minutes with signoff/ota.toml, which leaves 16 of the
-       120 for the model; the last whole CI used 80.1 (doc/cost.rst).
+       up to 115.5 CPU-minutes with signoff/ota.toml and the model's
+       benches; doc/cost.rst gives what the last whole CI used.
        Time-outs unchanged. Three runs still exceed 7 minutes (R9).
    * - M4
      - A circuit slip moves both sides of the locked model comparison, so
@@ -391,8 +397,9 @@ was read against the project as it stood.
      - serious
      - A model-only bench, ``model_alone``, with project rows on the tune and
        shape windows, and the model fault aimed there.
-     - ``model_alone`` and the model fault, with the model
-       (signoff/pending).
+     - ``model_alone`` (rows model_alone_*) and the fault
+       ``ota_q_segment_crossed`` aimed at model_alone_q. Met: the fault's
+       run alone read Q 9.3 to 11.3 in the high range at every corner.
    * - M5
      - signoff's tables call a bench "schematic" whenever any of its cells
        is, and the system decks wrote no wake vectors.
@@ -400,7 +407,11 @@ was read against the project as it stood.
      - The datasheet's source column comes from a committed map of each
        bench's netlist, and the system decks write ENABLE, HOLD, READY,
        node CM and VCM.
-     - doc/datasheet.rst, with the datasheet; not written yet.
+     - doc/datasheet.rst with doc/datasheet_sources.txt, which
+       scripts/datasheet_table.tcl holds against each bench's cells and the
+       layout keys (tests/datasheet_table.test); the system decks write
+       wake.txt; the transistor IM3 points name ``make model-linearity``.
+       Met.
 
 Review of the cost landing
 --------------------------
@@ -504,9 +515,9 @@ The plan for this cut was read against the project as it stood.
        The low range's scenario is split over two decks that run side by
        side, each figure printed once, and its CODE step runs outside CI
        (design failure "Whole-tile transients with the routed sequencer").
-     - CI: slowest runs 484 s (system_low), 463 s (system_high) and 448 s
-       (system_low_rewake), all at slow_cold, and 80.1 CPU-minutes in all
-       (doc/cost.rst). Met against 10 minutes and 120 CPU-minutes; the
+     - CI of 1a3581c: slowest runs 446 s (system_low_rewake), 445 s
+       (system_high) and 444 s (system_low), all at slow_cold, and 85.9
+       CPU-minutes in all with the model (doc/cost.rst). Met against 10 minutes and 120 CPU-minutes; the
        7-minute goal is missed (signoff/pending).
    * - P2
      - A fixed span of IB at every corner would judge the drawn OTA where
@@ -537,4 +548,8 @@ The plan for this cut was read against the project as it stood.
      - The model fault's first example moves nothing that the model reads.
      - serious
      - The slip goes inside a block that the characterisation reads.
-     - With the model (signoff/pending).
+     - The example itself (segment 1's switch on RANGE) moved the model's Q
+       only to 3.82 to 5.37 and was not caught, because GQ's pairs run in
+       weak inversion and their gm follows the tail current, not the width.
+       The fault is segment 1's gates crossed in ``ota_q``, confirmed once
+       by a run of that fault alone (Q 9.3 to 11.3). Met.

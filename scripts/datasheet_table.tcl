@@ -2,7 +2,7 @@
 # Writes the datasheet's table of figures from the values.csv of sign-off runs, the rows of their
 # configurations and the committed map of each bench's netlist (doc/datasheet_sources.txt).
 
-package require csv
+source [file join [file dirname [info script]] figures_rst.tcl]
 
 namespace eval datasheet_table {}
 
@@ -237,18 +237,10 @@ proc datasheet_table::check_map {root configurations map} {
 # VALUES
 # Row name to a list of {where value unit}, in the order of the file.
 proc datasheet_table::read_values {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$path: unexpected header: [lindex $lines 0]" }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} { error "$path: expected 5 fields: $line" }
+    foreach fields [values_csv::rows $path] {
         lassign $fields row where value unit
-        if {$row eq "" || $where eq ""} { error "$path: no row or corner: $line" }
-        if {![string is double -strict $value]} { error "$path: not a number: $line" }
+        if {$row eq "" || $where eq ""} { error "$path: no row or corner: [join $fields ,]" }
         dict lappend values $row [list $where $value $unit]
     }
     return $values
@@ -299,17 +291,6 @@ proc datasheet_table::describe {row} {
 }
 
 # OUTPUT
-proc datasheet_table::list_table {header rows} {
-    set text ".. list-table::\n   :header-rows: 1\n\n"
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach cell $row {
-            append text [expr {$first ? "   * - " : "     - "}] $cell "\n"
-            set first 0
-        }
-    }
-    return $text
-}
 
 proc datasheet_table::report_line {folder} {
     set path [file join $folder report.json]
@@ -364,7 +345,7 @@ proc datasheet_table::main {root map_path commit pairs} {
     } else {
         append text "No commit was given to the generator.\n\n"
     }
-    append text [list_table {figure limit min typ max unit source bench} $lines]
+    append text [rst::list_table {figure limit min typ max unit source bench} $lines]
     return $text
 }
 

@@ -25,8 +25,12 @@ every OTA has a continuous-time resistor-averaging CMFB.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives every figure of the sign-off with its
+limit, least, typical and greatest value and its source, the pins and
+interface rules, the curves and a noise estimate.
+
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-c50fef6, whose last run ended at 06:55 UTC on 2026-12-24 (17 min 7 s on
+1a3581c, whose last run ended at 09:35 UTC on 2026-12-24 (17 min 9 s on
 8 cores), that is one whole `signoff run signoff/basetile.toml` and one
 `signoff run signoff/ota.toml`, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
 -40 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R and C low), with 8
@@ -37,8 +41,9 @@ means that each `ota` in the bench is the C-only extraction of the drawn OTA
 the sequencer is also the C-only extraction of its routed layout, while
 `ota_q`, the arrays and the bias are schematics with junction areas and
 estimated wire loads. "Routed" figures come from OpenSTA and the detailed
-router on the routed sequencer. No figure comes from the Verilog-A model,
-which is not built yet.
+router on the routed sequencer. "Model" figures come from the Verilog-A model,
+characterised in the same bench from the drawn `ota` and the schematic
+`ota_q`, arrays and bias at the corner (doc/model.rst).
 
 | figure | limit | worst | where | bench | netlist |
 |---|---|---|---|---|---|
@@ -63,6 +68,8 @@ which is not built yet.
 | supply current, high / low range | at most 1.6 / 0.5 mA at tt | 0.815 / 0.241 mA | tt | system_high, system_low | drawn, routed |
 | Q from the ring-down, high / low range | 3.5 to 6.5 | 4.77 to 5.18 / 4.69 to 4.93 | over the corners | system_high, system_low | drawn, routed |
 | wake, high range (stretch) | at most 150 ns | 272.4 ns (missed) | slow_cold | system_high | drawn, routed |
+| model f0 against the transistors, every code and range | at most 3 % | 0.682 % | slow_cold | model | model against drawn |
+| two-tone IM3, 50 mV tones at code 16, high range (stretch) | at most -40 dBc | -13.7 dBc (missed; -18.0 at tt) | slow_cold | model | model |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, RTL and routed netlist | sequencer_tb | RTL |
 | sequencer setup / hold slack, slow corner, 5 % derate | at least 0 ns | 5.824 / 0.899 ns | ss_n40C_1v60 | sequencer_flow | routed |
 | sequencer setup / hold slack, fast corner, 5 % derate | at least 0 ns | 7.460 / 0.299 ns | ff_100C_1v95 | sequencer_flow | routed |
@@ -81,16 +88,19 @@ The project holds these goals of its own beside the specification's rows:
 | wake after a short sleep, low range (locked limits applied) | at most 1000 ns, CM at most 10 mV | 892.3 ns, 1.10 mV | slow_cold | system_low_rewake |
 | array bit weights against the code span | 0.97 to 1.03 | 0.9997 to 1.0028 | fast_hot | cap_array_ac |
 | OTA start-up, high range, inside the interface rule | at most 50 ns at slow_cold | 83.6 ns (missed) | slow_cold | bias_startup |
-| one run of a bench | at most 7 minutes | 484 s (missed) | system_low at slow_cold | all |
-| all runs of one CI | at most 120 CPU-minutes | 80.1 | the run above | all |
+| model Q against the transistors, end codes | at most 10 % | 5.75 % | fast_hot | model |
+| model f0 at the end codes holds 16 / 4 MHz | as the tune rows | 18.03 / 13.23, 4.499 / 3.352 MHz | slow_cold / fast_hot | model_alone |
+| model Q at the end codes | 3.5 to 6.5 | 4.57 to 5.11 | over the corners | model_alone |
+| one run of a bench | at most 7 minutes | 446 s (missed) | system_low_rewake at slow_cold | all |
+| all runs of one CI | at most 120 CPU-minutes | 85.9 | the run above | all |
 
 The cost of that sign-off is in doc/cost.rst, written by `make cost` from its
 run folders: each bench's slowest run, its number of runs and the sum. All
-runs took 80.1 CPU-minutes. Three runs pass 7 minutes there, all at
-slow_cold: system_low (484 s), system_high (463 s) and system_low_rewake
-(448 s). Each is inside the 10 minutes that one run may take here, but on a
-host three times slower system_low would need about 24 minutes, past its
-20-minute time-out. The low range's scenario runs as two decks side by side,
+runs took 85.9 CPU-minutes, of which the model's benches and fault took 7.1.
+Three runs pass 7 minutes there, all at slow_cold: system_low_rewake (446 s),
+system_high (445 s) and system_low (444 s). Each is inside the 10 minutes
+that one run may take here, but on a host three times slower they would need
+about 22 minutes, past their 20-minute time-out. The low range's scenario runs as two decks side by side,
 and its CODE step outside CI (doc/design_failures.rst, "Whole-tile transients
 with the routed sequencer").
 
@@ -116,8 +126,15 @@ miss stands in `signoff/pending` with its figure.
 The drawn OTA covers 29,408 um2 (ota.area_um2) and its extraction holds
 1,979 fF of wiring capacitance (ota.wiring_fF); Magic and KLayout find no DRC
 error and netgen matches it to its schematic. The open items, among them the
-missed goals and the Verilog-A model, are listed with their reasons in
-`signoff/pending`. The datasheet is not written yet.
+missed goals, are listed with their reasons in `signoff/pending`.
+
+The model's two-tone IM3 was compared with a transistor two-tone at tt, code
+16 of the high range (`make model-linearity`, doc/model.rst): -18.0 / -20.4
+dBc against -17.4 / -20.2 dBc for 50 mV tones, -45.1 / -43.0 against -47.1 /
+-46.7 dBc for 10 mV tones. The noise is an estimate from `.noise`
+(`make noise`, doc/noise.rst): 185 nV/rtHz at the output at f0 at code 16 in
+the high range at tt and a 42.0 dB dynamic range for a 50 mV tone over the
+passband's noise.
 
 ## The drawn OTA
 
@@ -171,7 +188,7 @@ routed netlist with the kit's Verilog models.
 
 ## Set-up and use
 
-The tools come with the machine image: ngspice 45, Magic, netgen, KLayout,
+The tools come with the machine image: ngspice 45, OpenVAF, Magic, netgen, KLayout,
 Yosys with read_slang, OpenROAD with the stock flow under `$FLOW_HOME`, Icarus
 Verilog 13, tclsh 8.6 with tcllib, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`. On a fresh machine:
@@ -187,10 +204,13 @@ three whole-tile runs under `build/tile`. On a clean clone on 8 cores, with
 two other runs on the host, it took 8 min 59 s, against the project's goal of
 7 minutes, which it misses.
 
+`make model` compiles the Verilog-A model with OpenVAF into build/model.
 `make signoff` runs the whole sign-off of both configurations, and `make cost`
-then writes doc/cost.rst from its run folders. `.ci/run`
+then writes doc/cost.rst from its run folders. `make datasheet` then writes
+the datasheet's table and curves from that sign-off's run folders with gnuplot,
+which it installs from Debian if it is missing. `.ci/run`
 installs what it needs and runs the build, the tests and every configuration in
-`signoff/`. Two recorded sweeps run outside CI and write their tables into
+`signoff/`. Recorded sweeps run outside CI and write their tables into
 `doc/`, failures too:
 
 | target | what it runs | record |
@@ -199,6 +219,8 @@ installs what it needs and runs the build, the tests and every configuration in
 | `make mismatch` | system_high, system_low, system_low_rewake, ota_ac and booster_loop with 8 fixed seeds at tt | doc/mismatch.rst |
 | `make convergence` | tt sample 5 of system_low and system_low_rewake again at reltol = 1e-4, against the run of `make mismatch` | doc/mismatch.rst |
 | `make code-step` | system_low_code (the low range's CODE step 0 to 31 to 0) at tt, slow_cold and fast_hot | doc/code_step.rst |
+| `make model-linearity` | the model's two-tone IM3 against the transistor biquad's at tt | doc/model.rst, doc/model_linearity.csv |
+| `make noise` | `.noise` of the transistor biquad at codes 0, 16 and 31 in both ranges at the three corners | doc/noise.rst |
 
 ## Sign-off
 
@@ -234,12 +256,13 @@ its reason.
 | folder | contents |
 |---|---|
 | spice/ | one block a file: ota, ota_q, booster_n, booster_p, cmfb, cap_array, bias, biquad, basetile |
+| model/ | the Verilog-A transconductor and the model biquad |
 | layout/ | the drawn OTA's Magic script and its make fragment |
 | rtl/ | sequencer.sv and its make fragment |
 | flow/ | the sequencer's OpenROAD configuration, SDC, pin and port-order scripts |
 | benches/ | ngspice decks and command benches of the sign-off |
 | scripts/ | clock-structure check, loop cut, finger merge, measurement post-processors, tables, sign-off cost |
 | signoff/ | configurations, locked limits, open list |
-| sweeps/ | configurations of the recorded crossing, mismatch and CODE-step sweeps |
+| sweeps/ | configurations of the recorded crossing, mismatch, CODE-step, linearity and noise sweeps |
 | tests/ | tests of the scripts, the sequencer bench, planted faults |
-| doc/ | design review, design failures, crossings, mismatch, sign-off cost, layout picture |
+| doc/ | datasheet and its curves, model, noise, design review, design failures, crossings, mismatch, sign-off cost, layout picture |
