@@ -12,14 +12,7 @@ lassign [model::build $measured $nodes] characterised centres
 
 # TRANSISTORS
 biquad_sweep::run
-set folder [loop_bench::setting SIGNOFF_DIR]
-foreach range {high low} {
-    foreach code $codes {
-        set path [file join $folder bp_${range}_$code.txt]
-        if {[catch {bandpass::centre [bandpass::read_response $path]} centre]} { model::fail "transistors, $range range, code $code: $centre" }
-        dict set transistors $range $code [lrange $centre 0 1]
-    }
-}
+set transistors [model::centres bp [dict create high $codes low $codes] transistors]
 
 # AGREEMENT
 model::print_parameters $characterised

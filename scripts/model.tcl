@@ -19,11 +19,6 @@ namespace eval model {
     variable dc_step 0.025
 }
 
-proc model::setting {name} { return [loop_bench::setting $name] }
-proc model::fail {message} { loop_bench::fail $message }
-
-proc model::write {path text} { loop_bench::write_file $path $text }
-
 # COMPLEX NUMBERS
 # A complex value is a list {re im}.
 proc model::cdiv {a b} {
@@ -117,21 +112,20 @@ proc model::solve {matrix} {
 # cin and cout as the band's mean; gcm is taken at the lowest frequency.
 proc model::transconductor {input output common transfer bottom top} {
     set pi [expr {acos(-1)}]
-    set band {}
     foreach name {input output} {
-        set $name [lsort -real -index 0 [set $name]]
+        set $name [lmap row [set $name] {
+            set f [lindex $row 0]
+            if {$f < $bottom / 1.05 || $f > $top * 1.05} continue
+            set row
+        }]
     }
-    foreach row $input {
-        set f [lindex $row 0]
-        if {$f >= $bottom / 1.05 && $f <= $top * 1.05} { lappend band $f }
-    }
-    if {[llength $band] < 2} { error "fewer than two frequencies between $bottom and $top Hz" }
+    if {[llength $input] < 2} { error "fewer than two frequencies between $bottom and $top Hz" }
+    if {[llength $output] < 2} { error "fewer than two output admittances between $bottom and $top Hz" }
 
     set numerator 0.0
     set denominator 0.0
     foreach row $input {
         lassign $row f y21
-        if {$f ni $band} continue
         lassign $y21 re im
         if {$re <= 0} { error "Y21 is not a positive transconductance at $f Hz: $re" }
         set w [expr {2 * $pi * $f}]
@@ -145,15 +139,14 @@ proc model::transconductor {input output common transfer bottom top} {
     set cin 0.0
     foreach row $input {
         lassign $row f y21 y11
-        if {$f ni $band} continue
         set w [expr {2 * $pi * $f}]
         set stretch [expr {sqrt(1 + ($w * $tau) ** 2)}]
         if {$tau < 0} { set stretch [expr {1 / $stretch}] }
         set gm [expr {$gm + hypot([lindex $y21 0], [lindex $y21 1]) * $stretch}]
         set cin [expr {$cin + [lindex $y11 1] / $w}]
     }
-    set gm [expr {$gm / [llength $band]}]
-    set cin [expr {$cin / [llength $band]}]
+    set gm [expr {$gm / [llength $input]}]
+    set cin [expr {$cin / [llength $input]}]
 
     # The input's loss grows as w^2, as a capacitor's with a resistance in series:
     # Re(Y11) = w^2 rin cin^2, fitted by least squares. The cell takes 1 ohm or more,
@@ -162,7 +155,6 @@ proc model::transconductor {input output common transfer bottom top} {
     set denominator 0.0
     foreach row $input {
         lassign $row f y21 y11
-        if {$f ni $band} continue
         set w2 [expr {(2 * $pi * $f) ** 2}]
         set numerator [expr {$numerator + $w2 * [lindex $y11 0]}]
         set denominator [expr {$denominator + $w2 * $w2}]
@@ -171,18 +163,14 @@ proc model::transconductor {input output common transfer bottom top} {
 
     set go 0.0
     set cout 0.0
-    set count 0
     foreach row $output {
         lassign $row f y22
-        if {$f < $bottom / 1.05 || $f > $top * 1.05} continue
         set w [expr {2 * $pi * $f}]
         set go [expr {$go + [lindex $y22 0]}]
         set cout [expr {$cout + [lindex $y22 1] / $w}]
-        incr count
     }
-    if {$count < 2} { error "fewer than two output admittances between $bottom and $top Hz" }
-    set go [expr {$go / $count}]
-    set cout [expr {$cout / $count}]
+    set go [expr {$go / [llength $output]}]
+    set cout [expr {$cout / [llength $output]}]
 
     set gcm [lindex [lsort -real -index 0 $common] 0 1 0]
     lassign [odd_fit $transfer] a1 a3
@@ -198,7 +186,7 @@ proc model::characterise {} {
     variable ranges
     variable dc_span
     variable dc_step
-    set folder [setting SIGNOFF_DIR]
+    set folder [loop_bench::setting SIGNOFF_DIR]
     foreach old [glob -nocomplain -directory $folder char_*.txt] { file delete $old }
 
     set currents {}
@@ -219,7 +207,7 @@ proc model::characterise {} {
     set result {}
     dict for {range setting} $ranges {
         set op [wrdata::read_rows [file join $folder char_${range}_op.txt] 2]
-        if {[llength $op] != 1} { fail "char_${range}_op.txt: expected one operating point" }
+        if {[llength $op] != 1} { loop_bench::fail "char_${range}_op.txt: expected one operating point" }
         dict set result $range vcm [lindex $op 0 1]
 
         foreach drive {vd vo vc} {
@@ -268,7 +256,7 @@ proc model::fit {measured bands} {
         dict for {cell lists} [dict get $entry cells] {
             lassign $lists input output common transfer
             if {[catch {transconductor $input $output $common $transfer $bottom $top} params]} {
-                fail "$cell, $range range: $params"
+                loop_bench::fail "$cell, $range range: $params"
             }
             dict set result $range cells $cell $params
         }
@@ -284,7 +272,8 @@ proc model::build {measured nodes} {
     set bands {}
     dict for {range setting} $ranges { dict set bands $range [list [dict get $setting bottom] [dict get $setting top]] }
     set characterised [fit $measured $bands]
-    set centres [sweep $characterised $nodes]
+    set ends [dict map {range entry} $nodes { dict filter $entry key 0 31 }]
+    set centres [sweep $characterised $ends]
     dict for {range setting} $ranges {
         dict set bands $range [list [lindex [dict get $centres $range 31] 0] [lindex [dict get $centres $range 0] 0]]
     }
@@ -318,10 +307,10 @@ proc model::nodes_netlist {} {
 # Returns {range {code {c1 r1 c2 r2}}}.
 proc model::nodes {characterised codes} {
     variable ranges
-    set folder [setting SIGNOFF_DIR]
+    set folder [loop_bench::setting SIGNOFF_DIR]
     foreach old [glob -nocomplain -directory $folder nodes_*.txt] { file delete $old }
-    if {[catch {nodes_netlist} text]} { fail $text }
-    write [file join $folder biquad_nodes.spice] $text
+    if {[catch {nodes_netlist} text]} { loop_bench::fail $text }
+    loop_bench::write_file [file join $folder biquad_nodes.spice] $text
 
     set control "set wr_singlescale\nset appendwrite\n"
     dict for {range setting} $ranges {
@@ -341,7 +330,7 @@ proc model::nodes {characterised codes} {
     set result {}
     dict for {range setting} $ranges {
         set rows [complex_rows [file join $folder nodes_$range.txt] 4]
-        if {[llength $rows] != [llength $codes]} { fail "nodes_$range.txt: [llength $rows] rows for [llength $codes] codes" }
+        if {[llength $rows] != [llength $codes]} { loop_bench::fail "nodes_$range.txt: [llength $rows] rows for [llength $codes] codes" }
         foreach code $codes row $rows {
             set w [expr {2 * $pi * [lindex $row 0]}]
             set values {}
@@ -349,11 +338,11 @@ proc model::nodes {characterised codes} {
                 set c 0.0
                 set r 0.0
                 foreach current [list $p $n] drive {0.5 -0.5} {
-                    if {[catch {cdiv [list $drive 0] $current} z]} { fail "nodes, $range range, code $code: $z" }
+                    if {[catch {cdiv [list $drive 0] $current} z]} { loop_bench::fail "nodes, $range range, code $code: $z" }
                     set c [expr {$c - 0.5 / ($w * [lindex $z 1])}]
                     set r [expr {$r + 0.5 * [lindex $z 0]}]
                 }
-                if {$c <= 0 || $r < 0} { fail "nodes, $range range, code $code: not a capacitor ($c F, $r ohm)" }
+                if {$c <= 0 || $r < 0} { loop_bench::fail "nodes, $range range, code $code: not a capacitor ($c F, $r ohm)" }
                 lappend values $c $r
             }
             dict set result $range $code $values
@@ -379,7 +368,7 @@ proc model::deck {title characterised range sources control} {
     variable root
     variable osdi
     set path [file join $root $osdi]
-    if {![file readable $path]} { fail "cannot read $path: run make model" }
+    if {![file readable $path]} { loop_bench::fail "cannot read $path: run make model" }
     set text "$title\n.include \"[file join $root model biquad_model.spice]\"\n"
     append text [cards $characterised $range]
     append text [string trim $sources] \n
@@ -403,13 +392,28 @@ proc model::set_nodes {values} {
     return $text
 }
 
-# Centre frequency and Q of the model at each code. Returns {range {code {f0 q}}}.
+# Centre frequency and Q from the responses PREFIX_RANGE_CODE.txt of a run folder.
+# Returns {range {code {f0 q}}}.
+proc model::centres {prefix codes label} {
+    set folder [loop_bench::setting SIGNOFF_DIR]
+    set result {}
+    dict for {range codes_of_range} $codes {
+        foreach code $codes_of_range {
+            set path [file join $folder ${prefix}_${range}_$code.txt]
+            if {[catch {bandpass::centre [bandpass::read_response $path]} centre]} { loop_bench::fail "$label, $range range, code $code: $centre" }
+            dict set result $range $code [lrange $centre 0 1]
+        }
+    }
+    return $result
+}
+
+# Centre frequency and Q of the model at each code of $nodes. Returns {range {code {f0 q}}}.
 proc model::sweep {characterised nodes} {
     variable ranges
-    set folder [setting SIGNOFF_DIR]
+    set folder [loop_bench::setting SIGNOFF_DIR]
     foreach old [glob -nocomplain -directory $folder model_bp_*.txt] { file delete $old }
     set sources "Vinp inp_s 0 dc 0 ac 0.5\nVinn inn_s 0 dc 0 ac 0.5 180"
-    set result {}
+    set codes {}
     dict for {range setting} $ranges {
         set control "set wr_singlescale\n"
         dict for {code values} [dict get $nodes $range] {
@@ -418,20 +422,16 @@ proc model::sweep {characterised nodes} {
             append control "let response = v(outp) - v(outn)\nwrdata model_bp_${range}_$code.txt response\ndestroy all\n"
         }
         loop_bench::run model_$range [deck "model_$range: the Verilog-A biquad, $range range" $characterised $range $sources $control]
-        dict for {code values} [dict get $nodes $range] {
-            set path [file join $folder model_bp_${range}_$code.txt]
-            if {[catch {bandpass::centre [bandpass::read_response $path]} centre]} { fail "model, $range range, code $code: $centre" }
-            dict set result $range $code [lrange $centre 0 1]
-        }
+        dict set codes $range [dict keys [dict get $nodes $range]]
     }
-    return $result
+    return [centres model_bp $codes model]
 }
 
 # Two tones of $level volts each (peak, differential), 0.5 MHz either side of $centre, at one
 # code of the high range. The model settles for 1.5 us, and the window is the next 2 us, one
 # period of the 0.5 MHz grid. Returns {level {lower upper}} in dBc.
 proc model::two_tone {characterised values centre levels} {
-    set folder [setting SIGNOFF_DIR]
+    set folder [loop_bench::setting SIGNOFF_DIR]
     set low [expr {$centre - 0.5e6}]
     set high [expr {$centre + 0.5e6}]
     set sources "Vinp_a inp_a 0 dc 0 sin(0 0 $low)\nVinp_b inp_s inp_a dc 0 sin(0 0 $high)\n"
@@ -450,7 +450,7 @@ proc model::two_tone {characterised values centre levels} {
     set result {}
     foreach level $levels {
         set path [file join $folder model_tran_[expr {round($level * 1e3)}]mv.txt]
-        if {[catch {twotone::im3_dbc [twotone::amplitudes $path $low $high 1.5e-6 3.5e-6]} im3]} { fail "two tones of $level V: $im3" }
+        if {[catch {twotone::im3_dbc [twotone::amplitudes $path $low $high 1.5e-6 3.5e-6]} im3]} { loop_bench::fail "two tones of $level V: $im3" }
         dict set result $level $im3
     }
     return $result
