@@ -391,3 +391,11 @@ Model fault not caught
     that the segment adds. The fault is now segment 1's gates crossed, which
     halves GQ in the high range (Q 9.3 to 11.3).
 
+Model characterisation slow in its DC sweep
+    The first characterisation took 40 s a range, of which 35 s was the DC
+    sweep of the differential input: 61 points over +/-0.15 V with five OTAs
+    and their boosters, about 0.45 s a point, and the far points of the high
+    range fell back to gmin stepping. The sweep now takes 13 points at 25 mV,
+    enough for the odd fit's three terms, and a range's characterisation
+    takes about 8 s.
+

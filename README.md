@@ -186,6 +186,11 @@ routed design at the slow and the fast corner with OpenSTA and counts the
 detailed router's violations. The Icarus bench runs on the RTL and on the
 routed netlist with the kit's Verilog models.
 
+Not checked: the routed GDS gets no Magic or KLayout DRC in the sign-off. A
+drawn block's DRC runs in a configuration of kind analog with locked limits,
+and none exists for the sequencer. The detailed router's own check counts 0
+violations (`sequencer_routed_clean`).
+
 ## Set-up and use
 
 The tools come with the machine image: ngspice 45, OpenVAF, Magic, netgen, KLayout,
