@@ -30,8 +30,8 @@ limit, least, typical and greatest value and its source, the pins and
 interface rules, the curves and a noise estimate.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-1a3581c, whose last run ended at 09:35 UTC on 2026-12-24 (17 min 9 s on
-8 cores), that is one whole `signoff run signoff/basetile.toml` and one
+a4179c3, whose last run ended at 10:48 UTC on 2026-12-24 (14 min 20 s on
+8 cores, alone on the host), that is one whole `signoff run signoff/basetile.toml` and one
 `signoff run signoff/ota.toml`, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
 -40 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R and C low), with 8
 fixed-seed mismatch samples at tt for the code steps. The worst value over
@@ -41,7 +41,8 @@ means that each `ota` in the bench is the C-only extraction of the drawn OTA
 the sequencer is also the C-only extraction of its routed layout, while
 `ota_q`, the arrays and the bias are schematics with junction areas and
 estimated wire loads. "Routed" figures come from OpenSTA and the detailed
-router on the routed sequencer. "Model" figures come from the Verilog-A model,
+router on the routed sequencer. The CI of 1a3581c, from which the datasheet
+and doc/model.rst are drawn, gave the same table to every printed digit. "Model" figures come from the Verilog-A model,
 characterised in the same bench from the drawn `ota` and the schematic
 `ota_q`, arrays and bias at the corner (doc/model.rst).
 
@@ -91,16 +92,20 @@ The project holds these goals of its own beside the specification's rows:
 | model Q against the transistors, end codes | at most 10 % | 5.75 % | fast_hot | model |
 | model f0 at the end codes holds 16 / 4 MHz | as the tune rows | 18.03 / 13.23, 4.499 / 3.352 MHz | slow_cold / fast_hot | model_alone |
 | model Q at the end codes | 3.5 to 6.5 | 4.57 to 5.11 | over the corners | model_alone |
-| one run of a bench | at most 7 minutes | 446 s (missed) | system_low_rewake at slow_cold | all |
-| all runs of one CI | at most 120 CPU-minutes | 85.9 | the run above | all |
+| one run of a bench | at most 7 minutes | 366 s | system_low at slow_cold | all |
+| all runs of one CI | at most 120 CPU-minutes | 70.8 | the run above | all |
 
 The cost of that sign-off is in doc/cost.rst, written by `make cost` from its
 run folders: each bench's slowest run, its number of runs and the sum. All
-runs took 85.9 CPU-minutes, of which the model's benches and fault took 7.1.
-Three runs pass 7 minutes there, all at slow_cold: system_low_rewake (446 s),
-system_high (445 s) and system_low (444 s). Each is inside the 10 minutes
-that one run may take here, but on a host three times slower they would need
-about 22 minutes, past their 20-minute time-out. The low range's scenario runs as two decks side by side,
+runs took 70.8 CPU-minutes, of which the model's benches and fault took 6.4.
+The slowest runs are the system benches at slow_cold: system_low (366 s),
+system_high (356 s) and system_low_rewake (341 s), inside the project's 7
+minutes. In the CI of 1a3581c on the same host, an hour earlier, the same
+runs took 444 to 446 s. A helper's short noise runs overlapped the start of
+that CI; whether they or other load on the host made the difference was not
+established. On a host
+three times slower system_low would need about 18 minutes, near its 20-minute
+time-out. The low range's scenario runs as two decks side by side,
 and its CODE step outside CI (doc/design_failures.rst, "Whole-tile transients
 with the routed sequencer").
 
