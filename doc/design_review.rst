@@ -283,6 +283,8 @@ that shows it.
        slow_cold, doc/cost.rst), so the 7-minute goal is met there; the
        cause of the difference between the two runs was not established.
        On a host three times slower that run would take about 18 minutes.
+       ``make`` on a clean clone of f331aaf took 7 min 31 s, past the
+       7-minute goal (signoff/pending, main_job_time_goal).
    * - R10
      - Q sat apart between the ranges and left its limit at a crossing:
        ring-down Q 6.543 at ss, -40 C, 1.62 V with R and C low, 5.70 in the
