@@ -211,8 +211,8 @@ make test     # the project's tests: measurement scripts, loop cut, tables, sequ
 `make` ends with a table of the tile's figures at tt in both ranges (wake, CM
 at READY, f0 and Q from the ring-down, supply and sleep current), read from the
 three whole-tile runs under `build/tile`. On a clean clone of
-successor f331aaf on 8 cores, alone on the host, it took 7 min 31 s (of which
-the three tile runs side by side took most), against the project's goal of 7
+f331aaf on 8 cores, alone on the host, it took 7 min 31 s (of which the
+three tile runs side by side took most), against the project's goal of 7
 minutes, which it misses (signoff/pending).
 
 `make model` compiles the Verilog-A model with OpenVAF into build/model.
