@@ -17,10 +17,17 @@ Xbias vdd 0 en range hold ib_ota_bn ib_ota_bp ib_ota_q_bn ib_ota_q_bp vcm bias
 * FIXTURE
 * One cut copy per OTA type and booster: the booster outputs come out on ar and br, the cascode
 * gates on a and b. Each break carries a series source (voltage run) and a shunt source (current
-* run); the control block sets which of them is live.
+* run); the control block sets which of them is live. The inputs are driven through series
+* capacitors and closed at DC alone by inductors from each output to the opposite input, so
+* that an input offset under mismatch holds the outputs near VCM instead of railing them and
+* taking the cascodes out of saturation. Both are open from 1 Hz up.
 .subckt dut_frame VDD VCM INP INN OUTP OUTN
-Rp VCM INP 100
-Rn VCM INN 100
+Rp VCM cp 100
+Rn VCM cn 100
+Cp_in cp INP 1
+Cn_in cn INN 1
+Lp_fb OUTN INP 1e9
+Ln_fb OUTP INN 1e9
 Cp OUTP 0 2p
 Cn OUTN 0 2p
 .ends dut_frame
