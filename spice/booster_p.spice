@@ -8,22 +8,35 @@ XMBD BIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 
 * INPUT PAIR
 XMT tail BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XM1 foldp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 foldn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two equal units a side, so the drawn OTA can place the pair common-centroid.
+XM1A foldp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1B foldp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2A foldn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2B foldn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMMON-MODE SENSE
 * The sense pair steals folding current against REF, so the output common mode moves the
-* cascode gates until the cascode sources sit at REF.
-XMCT ctail BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMC1 foldp INP ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 foldn INN ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC3 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC4 VDD REF ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode gates until the cascode sources sit at REF. Its tail of five units is centred on the
+* 1.25 units a side that the folding sources leave over, so the REF half carries 0.46 to 0.53
+* of it at every corner.
+XMCT ctail BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* Standard-Vt units of 0.75 um match better per gate area than lvt, and at this length the REF
+* half (drains on VDD) no longer gains a DIBL offset over the folding half. Offset is 3.8 mV
+* sigma against 10 to 90 % steering within +-112 mV (slow_cold). The 0.15 um lvt pair balanced
+* 14 to 42 mV above REF before any mismatch. Larger units cost the ota_q booster its
+* differential margin, because their gates load topp and topn.
+XMC1A foldp INP ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1B foldp INP ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2A foldn INN ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2B foldn INN ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3A VDD REF ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3B VDD REF ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC4A VDD REF ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC4B VDD REF ctail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLDING SOURCES
-* 5.5 units where the pair, the loads and the sense pair ask for 2 + 2 + 1. The sources lose
-* current at their low drain voltage, and 5.5 keeps the sense pair between 0.55 and 0.66 of its
-* range at every corner (six units saturated it and left topp 0.1 V above REF).
+* 5.5 units where the pair, the loads and the sense pair ask for 2 + 2 + 1.25, because the
+* sources lose current at their low drain voltage (six units saturated the sense pair).
 * The pb reference runs at eight units so that pb slews within the HOLD slot.
 XMSB pb BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMSD pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
