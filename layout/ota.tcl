@@ -263,15 +263,23 @@ proc devices {} {
     mos 0 bn_XMNP nfet_01v8 0.5 0.15 1 bn_ncb ENB VSS VSS
 
     # BOOSTER_P
-    dummy 1 nfet_01v8_lvt 4 0.15 VSS
-    mos 1 bp_XM1 nfet_01v8_lvt 4 0.15 1 bp_foldp topp bp_tail VSS
-    mos 1 bp_XM2 nfet_01v8_lvt 4 0.15 1 bp_foldn topn bp_tail VSS
-    dummy 1 nfet_01v8_lvt 4 0.15 VSS
-    mos 1 bp_XMC1 nfet_01v8_lvt 4 0.15 1 bp_foldp topp bp_ctail VSS
-    mos 1 bp_XMC3 nfet_01v8_lvt 4 0.15 1 VDD pref bp_ctail VSS
-    mos 1 bp_XMC4 nfet_01v8_lvt 4 0.15 1 VDD pref bp_ctail VSS
-    mos 1 bp_XMC2 nfet_01v8_lvt 4 0.15 1 bp_foldn topn bp_ctail VSS
-    dummy 1 nfet_01v8_lvt 4 0.15 VSS
+    # input pair ABBA, sense units mirrored about the centre, dummies at both ends
+    dummy 1 nfet_01v8_lvt 2 0.15 VSS
+    mos 1 bp_XM1A nfet_01v8_lvt 2 0.15 1 bp_foldp topp bp_tail VSS
+    mos 1 bp_XM2A nfet_01v8_lvt 2 0.15 1 bp_foldn topn bp_tail VSS
+    mos 1 bp_XM2B nfet_01v8_lvt 2 0.15 1 bp_foldn topn bp_tail VSS
+    mos 1 bp_XM1B nfet_01v8_lvt 2 0.15 1 bp_foldp topp bp_tail VSS
+    dummy 1 nfet_01v8_lvt 2 0.15 VSS
+    dummy 1 nfet_01v8 1 0.75 VSS
+    mos 1 bp_XMC1A nfet_01v8 1 0.75 1 bp_foldp topp bp_ctail VSS
+    mos 1 bp_XMC3A nfet_01v8 1 0.75 1 VDD pref bp_ctail VSS
+    mos 1 bp_XMC4A nfet_01v8 1 0.75 1 VDD pref bp_ctail VSS
+    mos 1 bp_XMC2A nfet_01v8 1 0.75 1 bp_foldn topn bp_ctail VSS
+    mos 1 bp_XMC2B nfet_01v8 1 0.75 1 bp_foldn topn bp_ctail VSS
+    mos 1 bp_XMC4B nfet_01v8 1 0.75 1 VDD pref bp_ctail VSS
+    mos 1 bp_XMC3B nfet_01v8 1 0.75 1 VDD pref bp_ctail VSS
+    mos 1 bp_XMC1B nfet_01v8 1 0.75 1 bp_foldp topp bp_ctail VSS
+    dummy 1 nfet_01v8 1 0.75 VSS
     mos 1 bp_XM5 pfet_01v8 4 0.15 1 pcas_gp bp_pcb bp_foldp VDD
     mos 1 bp_XM6 pfet_01v8 4 0.15 1 pcas_gn bp_pcb bp_foldn VDD
     mos 1 bp_XM3 pfet_01v8 22 1 11 bp_foldp bp_pb VDD VDD
@@ -281,7 +289,7 @@ proc devices {} {
     mos 1 bp_XM8B nfet_01v8 2 1 1 pcas_gn boostp_bias VSS VSS
     mos 1 bp_XM7B nfet_01v8 2 1 1 pcas_gp boostp_bias VSS VSS
     mos 1 bp_XMT nfet_01v8 8 1 4 bp_tail boostp_bias VSS VSS
-    mos 1 bp_XMCT nfet_01v8 8 1 4 bp_ctail boostp_bias VSS VSS
+    mos 1 bp_XMCT nfet_01v8 10 1 5 bp_ctail boostp_bias VSS VSS
     mos 1 bp_XMB nfet_01v8 8 1 4 boostp_bias boostp_bias VSS VSS
     mos 1 bp_XMBD nfet_01v8 0.5 0.15 1 boostp_bias ENB VSS VSS
     mos 1 bp_XMSB nfet_01v8 16 1 8 bp_pb boostp_bias VSS VSS
