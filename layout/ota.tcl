@@ -238,15 +238,24 @@ proc devices {} {
     mos 1 XMPCN pfet_01v8_lvt 10 0.35 1 OUTN pcas_gn topn VDD
 
     # BOOSTER_N
-    dummy 0 pfet_01v8_lvt 4 0.35 VDD
-    mos 0 bn_XM1 pfet_01v8_lvt 4 0.35 1 bn_foldp foldp bn_tail VDD
-    mos 0 bn_XM2 pfet_01v8_lvt 4 0.35 1 bn_foldn foldn bn_tail VDD
-    dummy 0 pfet_01v8_lvt 4 0.35 VDD
-    mos 0 bn_XMC1 pfet_01v8_lvt 4 0.35 1 bn_foldp foldp bn_ctail VDD
-    mos 0 bn_XMC3 pfet_01v8_lvt 4 0.35 1 VSS nref bn_ctail VDD
-    mos 0 bn_XMC4 pfet_01v8_lvt 4 0.35 1 VSS nref bn_ctail VDD
-    mos 0 bn_XMC2 pfet_01v8_lvt 4 0.35 1 bn_foldn foldn bn_ctail VDD
-    dummy 0 pfet_01v8_lvt 4 0.35 VDD
+    # input pair ABBA, then each side's sense pair ABBA on its own tail, dummies at both ends
+    dummy 0 pfet_01v8_lvt 2 0.35 VDD
+    mos 0 bn_XM1A pfet_01v8_lvt 2 0.35 1 bn_foldp foldp bn_tail VDD
+    mos 0 bn_XM2A pfet_01v8_lvt 2 0.35 1 bn_foldn foldn bn_tail VDD
+    mos 0 bn_XM2B pfet_01v8_lvt 2 0.35 1 bn_foldn foldn bn_tail VDD
+    mos 0 bn_XM1B pfet_01v8_lvt 2 0.35 1 bn_foldp foldp bn_tail VDD
+    dummy 0 pfet_01v8_lvt 2 0.35 VDD
+    dummy 0 pfet_01v8 1 1 VDD
+    mos 0 bn_XMC1A pfet_01v8 1 1 1 bn_foldp foldp bn_ctailp bn_ctailp
+    mos 0 bn_XMC3A pfet_01v8 1 1 1 VSS nref bn_ctailp bn_ctailp
+    mos 0 bn_XMC3B pfet_01v8 1 1 1 VSS nref bn_ctailp bn_ctailp
+    mos 0 bn_XMC1B pfet_01v8 1 1 1 bn_foldp foldp bn_ctailp bn_ctailp
+    dummy 0 pfet_01v8 1 1 VDD
+    mos 0 bn_XMC2A pfet_01v8 1 1 1 bn_foldn foldn bn_ctailn bn_ctailn
+    mos 0 bn_XMC4A pfet_01v8 1 1 1 VSS nref bn_ctailn bn_ctailn
+    mos 0 bn_XMC4B pfet_01v8 1 1 1 VSS nref bn_ctailn bn_ctailn
+    mos 0 bn_XMC2B pfet_01v8 1 1 1 bn_foldn foldn bn_ctailn bn_ctailn
+    dummy 0 pfet_01v8 1 1 VDD
     mos 0 bn_XM5 nfet_01v8_lvt 4 0.15 1 ncas_gp bn_ncb bn_foldp VSS
     mos 0 bn_XM6 nfet_01v8_lvt 4 0.15 1 ncas_gn bn_ncb bn_foldn VSS
     mos 0 bn_XM3 nfet_01v8 12 1 6 bn_foldp nbias VSS VSS
@@ -254,7 +263,8 @@ proc devices {} {
     mos 0 bn_XM7 pfet_01v8 8 1 2 ncas_gp boostn_bias VDD VDD
     mos 0 bn_XM8 pfet_01v8 8 1 2 ncas_gn boostn_bias VDD VDD
     mos 0 bn_XMT pfet_01v8 16 1 4 bn_tail boostn_bias VDD VDD
-    mos 0 bn_XMCT pfet_01v8 20 1 5 bn_ctail boostn_bias VDD VDD
+    mos 0 bn_XMCTP pfet_01v8 12 1 3 bn_ctailp boostn_bias VDD VDD
+    mos 0 bn_XMCTN pfet_01v8 12 1 3 bn_ctailn boostn_bias VDD VDD
     mos 0 bn_XMB pfet_01v8 16 1 4 boostn_bias boostn_bias VDD VDD
     mos 0 XMBNR pfet_01v8 16 1 4 boostn_bias boostn_bias VDD VDD
     mos 0 bn_XMBU pfet_01v8 1 0.15 1 boostn_bias EN VDD VDD
@@ -298,8 +308,8 @@ proc devices {} {
     mos 1 bp_XMSU pfet_01v8 1 0.15 1 bp_pb EN VDD VDD
     mos 1 bp_XMPD pfet_01v8 1 1 1 bp_pcb bp_pcb VDD VDD
     mos 1 bp_XMPU pfet_01v8 1 0.15 1 bp_pcb EN VDD VDD
-    mim bn_XCOP 4.2 ncas_gp VSS
-    mim bn_XCON 4.2 ncas_gn VSS
+    mim bn_XCOP 3.8 ncas_gp VSS
+    mim bn_XCON 3.8 ncas_gn VSS
     mim bp_XCOP 5.6 pcas_gp VSS
     mim bp_XCON 5.6 pcas_gn VSS
 
