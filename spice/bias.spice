@@ -1,8 +1,10 @@
 .subckt bias VDD VSS EN RANGE HOLD IB1 IB2 IB3 IB4 VCM
 
-* Bias resistor length in um (res_high_po w=0.35). It sets the core current and G = 1/R of the
+* Bias resistor length in um (res_high_po w=1.41). It sets the core current and G = 1/R of the
 * core device, so f0 is centred here.
-.param rbias_l = 12.1
+.param rbias_l = 46.8
+* NMOS unit degeneration resistor, 50 kohm at w=0.69
+.param rdeg_l = 105
 
 * Logic and switches with VDD across them in sleep use L=0.5, because minimum-length
 * devices leak tens of nA/um at fast_hot.
@@ -32,37 +34,68 @@ XMnor4 pre_on hold_b nor_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.
 
 * CORE
 * K = 4 beta multiplier. Both PMOS are lvt like the OTA input pair, so gm(M1) = 1/R tracks there.
-XM1_0 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM1_1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_0 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_1 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_2 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_3 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_4 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_5 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_6 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2_7 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The M1/M2 offset adds straight to the resistor drop, and lvt has the worst Pelgrom slope in
+* the kit. Units of 3 x 3 um at 15 uA each raise that drop from 0.13 V to 0.33 V, and with the
+* degenerated NMOS below the core current spreads 1.0 % (one sigma) where it spread 4.9 %.
+* Larger units slowed the start-up, and a longer L leaves M3 too little headroom under pgate
+* at slow_cold.
+XM1_0 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM1_1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_0 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_1 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_2 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_3 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_4 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_5 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_6 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2_7 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * In sleep the clamped ngate gives the lvt M2 its full VDD across, so a standard PMOS
 * must block the resistor branch.
 XMr_on rtop en_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRbias rtop rsrc VSS sky130_fd_pr__res_high_po w=0.35 l={rbias_l}
-* NMOS units are 2.5 uA each, with a series switch so that every copy sees the same drop
-XM3_0 pgate ngate m3_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3s_0 m3_s0 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3_1 pgate ngate m3_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3s_1 m3_s1 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3_2 pgate ngate m3_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3s_2 m3_s2 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3_3 pgate ngate m3_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3s_3 m3_s3 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4_0 ngate ngate m4_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4s_0 m4_s0 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4_1 ngate ngate m4_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4s_1 m4_s1 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4_2 ngate ngate m4_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4s_2 m4_s2 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4_3 ngate ngate m4_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4s_3 m4_s3 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.41 um wide, because at 0.35 um its own mismatch moved the core current 1.5 %
+XRbias rtop rsrc VSS sky130_fd_pr__res_high_po w=1.41 l={rbias_l}
+
+* NMOS UNITS
+* Every unit is 5 uA through its own degeneration resistor and series switch. The 0.25 V drop
+* (tt) divides the unit's threshold offset by four, and identical resistors keep every ratio
+* exact at each corner. Six units a side carry 30 uA, which keeps the core fast enough to start
+* inside the settle limit.
+XM3_0 pgate ngate m3_0_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3_0 m3_0_d m3_0_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM3_0s m3_0_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3_1 pgate ngate m3_1_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3_1 m3_1_d m3_1_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM3_1s m3_1_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3_2 pgate ngate m3_2_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3_2 m3_2_d m3_2_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM3_2s m3_2_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3_3 pgate ngate m3_3_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3_3 m3_3_d m3_3_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM3_3s m3_3_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3_4 pgate ngate m3_4_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3_4 m3_4_d m3_4_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM3_4s m3_4_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3_5 pgate ngate m3_5_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3_5 m3_5_d m3_5_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM3_5s m3_5_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_0 ngate ngate m4_0_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4_0 m4_0_d m4_0_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM4_0s m4_0_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_1 ngate ngate m4_1_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4_1 m4_1_d m4_1_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM4_1s m4_1_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_2 ngate ngate m4_2_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4_2 m4_2_d m4_2_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM4_2s m4_2_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_3 ngate ngate m4_3_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4_3 m4_3_d m4_3_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM4_3s m4_3_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_4 ngate ngate m4_4_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4_4 m4_4_d m4_4_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM4_4s m4_4_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_5 ngate ngate m4_5_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4_5 m4_5_d m4_5_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XM4_5s m4_5_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN CLAMPS
 XMpg_off pgate en_on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,73 +110,70 @@ XMkick pgate kick kick_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 XMkick_en kick_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUTS
-* unit 0 is always on, units 1 to 3 add 7.5 uA in the high range.
-* Units 4 to 7 add 10 uA while HOLD is high, so each OTA's mirror gates
-* leave VDD and the OTA settles inside the precharge slot.
-XMo1_0 IB1 ngate o1_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_0 o1_s0 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1_1 IB1 ngate o1_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_1 o1_s1 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1_2 IB1 ngate o1_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_2 o1_s2 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1_3 IB1 ngate o1_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_3 o1_s3 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1_4 IB1 ngate o1_s4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_4 o1_s4 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1_5 IB1 ngate o1_s5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_5 o1_s5 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1_6 IB1 ngate o1_s6 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_6 o1_s6 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1_7 IB1 ngate o1_s7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo1s_7 o1_s7 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_0 IB2 ngate o2_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_0 o2_s0 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_1 IB2 ngate o2_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_1 o2_s1 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_2 IB2 ngate o2_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_2 o2_s2 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_3 IB2 ngate o2_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_3 o2_s3 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_4 IB2 ngate o2_s4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_4 o2_s4 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_5 IB2 ngate o2_s5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_5 o2_s5 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_6 IB2 ngate o2_s6 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_6 o2_s6 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2_7 IB2 ngate o2_s7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2s_7 o2_s7 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_0 IB3 ngate o3_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_0 o3_s0 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_1 IB3 ngate o3_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_1 o3_s1 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_2 IB3 ngate o3_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_2 o3_s2 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_3 IB3 ngate o3_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_3 o3_s3 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_4 IB3 ngate o3_s4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_4 o3_s4 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_5 IB3 ngate o3_s5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_5 o3_s5 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_6 IB3 ngate o3_s6 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_6 o3_s6 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3_7 IB3 ngate o3_s7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo3s_7 o3_s7 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_0 IB4 ngate o4_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_0 o4_s0 en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_1 IB4 ngate o4_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_1 o4_s1 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_2 IB4 ngate o4_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_2 o4_s2 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_3 IB4 ngate o4_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_3 o4_s3 range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_4 IB4 ngate o4_s4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_4 o4_s4 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_5 IB4 ngate o4_s5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_5 o4_s5 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_6 IB4 ngate o4_s6 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_6 o4_s6 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4_7 IB4 ngate o4_s7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo4s_7 o4_s7 pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit 0 is always on, units 1 to 3 add 15 uA in the high range.
+* The HOLD group adds 20 uA while HOLD is high, so each OTA's mirror gates leave VDD
+* and the OTA settles inside the precharge slot. It needs no matching, so four units
+* share one device and a quarter of the unit resistor.
+XMo1_0 IB1 ngate o1_0_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo1_0 o1_0_d o1_0_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo1_0s o1_0_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo1_1 IB1 ngate o1_1_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo1_1 o1_1_d o1_1_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo1_1s o1_1_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo1_2 IB1 ngate o1_2_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo1_2 o1_2_d o1_2_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo1_2s o1_2_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo1_3 IB1 ngate o1_3_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo1_3 o1_3_d o1_3_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo1_3s o1_3_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo1_hold IB1 ngate o1_hold_d VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRo1_hold o1_hold_d o1_hold_s VSS sky130_fd_pr__res_high_po w=0.69 l=26.25
+XMo1_holds o1_hold_s pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo2_0 IB2 ngate o2_0_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo2_0 o2_0_d o2_0_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo2_0s o2_0_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo2_1 IB2 ngate o2_1_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo2_1 o2_1_d o2_1_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo2_1s o2_1_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo2_2 IB2 ngate o2_2_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo2_2 o2_2_d o2_2_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo2_2s o2_2_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo2_3 IB2 ngate o2_3_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo2_3 o2_3_d o2_3_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo2_3s o2_3_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo2_hold IB2 ngate o2_hold_d VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRo2_hold o2_hold_d o2_hold_s VSS sky130_fd_pr__res_high_po w=0.69 l=26.25
+XMo2_holds o2_hold_s pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo3_0 IB3 ngate o3_0_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo3_0 o3_0_d o3_0_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo3_0s o3_0_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo3_1 IB3 ngate o3_1_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo3_1 o3_1_d o3_1_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo3_1s o3_1_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo3_2 IB3 ngate o3_2_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo3_2 o3_2_d o3_2_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo3_2s o3_2_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo3_3 IB3 ngate o3_3_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo3_3 o3_3_d o3_3_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo3_3s o3_3_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo3_hold IB3 ngate o3_hold_d VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRo3_hold o3_hold_d o3_hold_s VSS sky130_fd_pr__res_high_po w=0.69 l=26.25
+XMo3_holds o3_hold_s pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo4_0 IB4 ngate o4_0_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo4_0 o4_0_d o4_0_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo4_0s o4_0_s en_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo4_1 IB4 ngate o4_1_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo4_1 o4_1_d o4_1_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo4_1s o4_1_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo4_2 IB4 ngate o4_2_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo4_2 o4_2_d o4_2_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo4_2s o4_2_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo4_3 IB4 ngate o4_3_d VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRo4_3 o4_3_d o4_3_s VSS sky130_fd_pr__res_high_po w=0.69 l={rdeg_l}
+XMo4_3s o4_3_s range_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo4_hold IB4 ngate o4_hold_d VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRo4_hold o4_hold_d o4_hold_s VSS sky130_fd_pr__res_high_po w=0.69 l=26.25
+XMo4_holds o4_hold_s pre_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCM DIVIDER
 * Three equal sections keep the 2:1 ratio exact. At 25 kohm Thevenin VCM recovers from the

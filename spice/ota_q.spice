@@ -9,12 +9,13 @@ XMIH1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMIH2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIAS INPUT
-* pfet_01v8 unit is w=2 l=0.5 at an eighth of IB. Short units keep the IB node light.
-XMIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* pfet_01v8 unit is w=2 l=0.5 at a sixteenth of IB. ota_q sets Q and gain, not f0, so its
+* units stay short and keep the IB node light for the start-up.
+XMIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 XMIBU IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS BIAS
-* nfet_01v8 unit is w=2 l=1 at an eighth of IB. The branch runs at IB so that nbias slews
+* nfet_01v8 unit is w=2 l=1 at a sixteenth of IB. The branch runs at half IB so that nbias slews
 * within the HOLD slot.
 XMPN nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMNBA nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -77,7 +78,7 @@ XMTN topn IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4
 * CASCODE SOURCE REFERENCES
 * The drops are a bias current times res_high_po, so they hold across corners under the
 * constant-gm bias. RANGE shorts part of each string to keep the drop when IB falls by 4, and
-* so does HOLD, because the bias adds 10 uA to IB while HOLD is high. Without it the low-range
+* so does HOLD, because the bias adds 20 uA to IB while HOLD is high. Without it the low-range
 * strings sat near 1 V during HOLD, railed both boosters and took 300 ns to settle (ss, -40 C).
 * nref is 0.26 V at tt: at 0.2 V the folding sinks neared triode at fast_hot and the excess
 * phase doubled.
