@@ -14,7 +14,7 @@ set solver ".option klu"
 # The holding inductors and capacitors change no DC voltage, so all eight sweeps of a
 # range share one operating point (loop_bench::seeded).
 set selects {}
-foreach {range level next_ib} {high 1 10u low 0 2.5u} {
+foreach {range level next_ib} {high 1 20u low 0 5u} {
     dict set selects $range "set range = $range\nalter erange gain = $level\nalter inext dc = $next_ib\n"
 }
 

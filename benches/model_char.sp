@@ -56,7 +56,7 @@ Vinn inn_d innn 0
 Vopn outp_d outpn 0
 Vonn outn_d outnn 0
 Xnext vdd 0 inpn innn outpn outnn ibnext vcm range hold en ota_q
-Inext ibnext 0 dc 10u
+Inext ibnext 0 dc 20u
 
 * WIRES
 * the biquad's estimated loads on the bias lines and VCM

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] .. scripts loop_bench.tcl]
 
 # range, RANGE level, next stage's current, spectrum sweep
 set ranges {
-    high 1 10u 3e6 80e6
-    low 0 2.5u 0.75e6 20e6
+    high 1 20u 3e6 80e6
+    low 0 5u 0.75e6 20e6
 }
 set codes {0 16 31}
 set points 200                          ;# per decade, spectra

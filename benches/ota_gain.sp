@@ -8,35 +8,36 @@ ota_gain: differential DC gain of the ota alone, each range, at the bias cell's 
 * cannot rail the outputs. Both are open from 1 Hz up.
 
 * BIAS AT THE CORNER
-* The bias cell's IB output into one extracted OTA and its VCM, each range, were read from
-* this deck as of d7e331f (bias cell feeding the ota) with a 0 V probe in IB, by
-* signoff sim signoff/ota.toml ota_gain --corner X:
+* The bias cell's IB output into one extracted OTA and its VCM, each range, were read with a
+* 0 V probe in IB, every bias output loaded by an extracted OTA, and the output resistance
+* from a 50 mV step of that probe (scratch deck, signoff sim at each corner, on the bias with
+* degenerated NMOS units):
 *
 *   corner      IB high     IB low      VCM        IB node high / low
-*   slow_cold   6.164 uA    1.559 uA    0.5379 V   0.466 / 0.539 V
-*   tt          10.17 uA    2.568 uA    0.5981 V   0.740 / 0.837 V
-*   fast_hot    15.23 uA    3.841 uA    0.6580 V   0.997 / 1.116 V
+*   slow_cold   13.17 uA    3.304 uA    0.5380 V   0.462 / 0.537 V
+*   tt          20.30 uA    5.089 uA    0.5981 V   0.740 / 0.837 V
+*   fast_hot    28.61 uA    7.167 uA    0.6580 V   1.003 / 1.121 V
 *
 * signoff gives a deck only vdd and the temperature, so vdd picks the corner's row. A run at
 * a crossed corner (ss at 1.98 V, say) gets the current of its supply's corner.
-.param ib_high = {vdd < 1.71 ? 6.164u : vdd < 1.89 ? 10.17u : 15.23u}
-.param ib_low = {vdd < 1.71 ? 1.559u : vdd < 1.89 ? 2.568u : 3.841u}
-.param vcm_bias = {vdd < 1.71 ? 0.5379 : vdd < 1.89 ? 0.5981 : 0.6580}
-.param node_high = {vdd < 1.71 ? 0.466 : vdd < 1.89 ? 0.740 : 0.997}
-.param node_low = {vdd < 1.71 ? 0.539 : vdd < 1.89 ? 0.837 : 1.116}
+.param ib_high = {vdd < 1.71 ? 13.17u : vdd < 1.89 ? 20.30u : 28.61u}
+.param ib_low = {vdd < 1.71 ? 3.304u : vdd < 1.89 ? 5.089u : 7.167u}
+.param vcm_bias = {vdd < 1.71 ? 0.5380 : vdd < 1.89 ? 0.5981 : 0.6580}
+.param node_high = {vdd < 1.71 ? 0.462 : vdd < 1.89 ? 0.740 : 1.003}
+.param node_low = {vdd < 1.71 ? 0.537 : vdd < 1.89 ? 0.837 : 1.121}
 .param percent = 100
 
 * BENCH SOURCES
-* Each IB sink has about the bias output's own resistance at tt (0.94 Mohm high, 4.0 Mohm low).
+* Each IB sink has about the bias output's own resistance at tt (1.79 Mohm high, 8.3 Mohm low).
 * Its current source is trimmed by the resistor's share at the corner's IB node voltage, so
 * the OTA draws the bias current. Behind 25 kohm, VCM sees the divider's Thevenin resistance.
 Vdd vdd 0 {vdd}
 Vvcm vcm_ref 0 {vcm_bias}
-Iib_h ib_src_h 0 {percent/100*ib_high - node_high/0.94meg}
-Rib_h ib_src_h 0 0.94meg
+Iib_h ib_src_h 0 {percent/100*ib_high - node_high/1.79meg}
+Rib_h ib_src_h 0 1.79meg
 Vib_h ib_h ib_src_h 0
-Iib_l ib_src_l 0 {percent/100*ib_low - node_low/4meg}
-Rib_l ib_src_l 0 4meg
+Iib_l ib_src_l 0 {percent/100*ib_low - node_low/8.3meg}
+Rib_l ib_src_l 0 8.3meg
 Vib_l ib_l ib_src_l 0
 Rvcm_h vcm_ref vcm_h 25k
 Rvcm_l vcm_ref vcm_l 25k

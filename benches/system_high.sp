@@ -3,7 +3,7 @@ system_high: whole tile in the high range, from supply ramp to sleep and back
 * TIMELINE
 * wake at code 0, step and ring-down, CODE 0 to 31 to 0, sleep, wake at code 31,
 * then RANGE to low
-.param ib_next=10u step=50m
+.param ib_next=20u step=50m
 .param t_ramp=200n t_en1=410n t_step=900n t_code_up=1250n t_code_down=1410n
 .param t_off=1610n t_code_wake=1850n t_en2=1890n t_toggle=2450n
 * STEP LIMIT

@@ -4,7 +4,7 @@ system_low: whole tile in the low range, from supply ramp to the ring-down
 * wake at code 0 after the ramp, then a step and its ring-down. The sleep after a burst and
 * the wake at code 31 are system_low_rewake, which runs beside this deck, and the CODE step
 * is system_low_code, outside CI.
-.param ib_next=2.5u step=50m
+.param ib_next=5u step=50m
 * ENABLE stays high to the end: t_off lies past it.
 .param t_ramp=200n t_en1=410n t_step=1650n t_off=2870n t_en2=2890n
 * STEP LIMIT

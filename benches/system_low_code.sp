@@ -3,7 +3,7 @@ system_low_code: whole tile in the low range, CODE 0 to 31 to 0 after a wake
 * TIMELINE
 * as system_low, then CODE 0 to 31 to 0 and ENABLE low. Its wake and ring-down repeat
 * system_low's; the CODE step's excursion is the figure this deck adds.
-.param ib_next=2.5u step=50m
+.param ib_next=5u step=50m
 .param t_ramp=200n t_en1=410n t_step=1650n t_code_up=2890n t_code_down=3290n
 .param t_off=3610n t_en2=3890n
 * STEP LIMIT

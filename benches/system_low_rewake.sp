@@ -6,7 +6,7 @@ system_low_rewake: whole tile, a burst in the high range, a short sleep and a wa
 * in the high range because its wake is a third as long, and RANGE_Q is reset low in sleep
 * whatever the range before it. Only what follows the burst is printed.
 * no input step
-.param ib_next=2.5u step=0
+.param ib_next=5u step=0
 .param t_ramp=200n t_en1=410n t_step=790n
 .param t_off=790n t_range_low=810n t_code_wake=1030n t_en2=1070n t_toggle=2070n
 * STEP LIMIT

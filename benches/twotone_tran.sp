@@ -38,7 +38,7 @@ Rinn inn_s inn 50
 
 * NEXT STAGE
 Xnext vdd 0 outp outn nextp nextn ibnext vcm range hold en ota_q
-Inext ibnext 0 dc 10u
+Inext ibnext 0 dc 20u
 Cnextp nextp 0 2p
 Cnextn nextn 0 2p
 Crp outp 0 30f

@@ -286,11 +286,58 @@ Booster of GQ railed in one mismatch draw
     with 6.3 dB of gain at f0, where the other seven samples read 4.43 to
     5.60. In that draw the output of GQ's booster_n (ncas_gn) sits at 37 mV
     instead of 0.91 to 1.04 V, so GQ's NMOS cascodes are off and its
-    transconductance falls by half. Which device of the booster moves it
-    there was not traced. The recorded mismatch sweep had already found a
-    booster CM loop without a 0 dB crossing in every sample. No
-    specification row judges Q under mismatch in CI, and the fix belongs
-    with the CMFB and booster matching work (doc/mismatch.rst).
+    transconductance falls by half. The booster was not the cause. Three
+    CMFBs (G1, GQ and G3) sense the same V1 node, and under mismatch the
+    one whose offset loses cuts its CM sinks to a fraction of their
+    current. In ota_q the fixed sinks carried exactly the pair's half
+    current, so with its CM sinks cut GQ's cascodes had no current left and
+    the folding nodes rose until the pair itself was crushed (0.61 and
+    0.80 V in tt sample 5 after the bias change, Q 9.9 to 75). The booster
+    only followed. ota_q now has five fixed sink units against the pair's
+    four, so each cascode keeps half its current with the CM sinks off,
+    and the CM sinks are halved to keep the CMFB's zero-error point. All 8
+    tt samples then read Q 4.35 to 5.34.
+
+Booster loops opened by the loop bench under mismatch
+    ``make mismatch`` found a booster CM loop with no 0 dB crossing in every
+    sample. booster_loop held each OTA open at DC with both inputs on VCM,
+    so at about 90 dB of gain any input offset railed its outputs, and the
+    cascode on the railed side sat in triode with that half of the booster
+    dead. The CM loop then reads T/(2+T), close to 0 dB. The bench now
+    closes each OTA at DC through inductors from each output to the
+    opposite input, as ota_ac does, and every loop of the 8 samples
+    crosses 0 dB on the design of that time (52.8 deg at worst).
+
+Booster CM sense offsets
+    The booster_p sense pair of 4 x 0.15 um lvt devices balanced 14 to
+    42 mV above REF before any mismatch, because its REF half has its
+    drains on VDD and its folding half 0.36 V lower, and its offset sigma
+    was 7 mV. Eight standard-Vt units of 1 x 0.75 um on a five-unit tail
+    balance within 4 mV of REF with 3.8 mV of offset sigma. The booster_n
+    sense shared one tail between both folding nodes, so a side whose
+    cascode had no current left pulled the other side's sense to the end of
+    its range. Each side now compares its own folding node with REF on a
+    tail of its own, with standard-Vt 1 x 1 um units (5.9 mV sigma against
+    a range of +-130 mV).
+
+Centre frequency spread by the bias chain
+    f0 spread over 8 tt samples with a standard deviation of 5.0 % (high
+    range) and 7.2 % (low range) of its mean. A scratch deck reading the
+    core current, each IB output and each OTA tail per sample split it
+    into three parts of similar size. The lvt offset of the beta
+    multiplier's 5 x 1 um PMOS added to a resistor drop of only 0.13 V,
+    the IB outputs were 1 x 1 um NMOS units (one unit in the low range),
+    and the OTA's IB diode was 4 um2 of short PMOS. The core now runs its
+    PMOS as 3 x 3 um units at 30 uA for a 0.33 V drop, every NMOS unit has
+    its own 50 kohm degeneration, and IB doubles into an OTA diode of twice
+    the area. The OTA's IB copies were first made 1.5 um long, which took
+    the 8 samples to 0.66 % (high) and 0.85 % (low) on the drawn OTA, but
+    the IB node's gate grew threefold and the start-up at slow_cold read
+    198 ns against the locked 150 ns, with the CM at READY 30.6 mV from
+    its settled value in system_high. Copies 1 um long read 165 ns and
+    1.3 / 1.8 %, twice the HOLD current 158 ns, and a stronger start-up
+    kick 195 ns. The copies stay 0.5 um long, the start-up reads 140.9 ns,
+    and the spread is 2.2 % (high) and 2.7 % (low), against the 2 % goal.
 
 Drawn OTA's gain row judged on the schematic
     The bench of the drawn OTA's own row took IB and VCM from the ``bias``
@@ -399,3 +446,19 @@ Model characterisation slow in its DC sweep
     enough for the odd fit's three terms, and a range's characterisation
     takes about 8 s.
 
+
+Limit cycle after a supply ramp with HOLD low
+    A scratch transient of the biquad with the bias, its next stage and the
+    drawn OTA, at tt and code 0, ramps the supply in 1 us with ENABLE high
+    and HOLD low and the inputs on VCM. The tile does not settle. It rings
+    on at 1.0 V peak to peak differential in the high range and 0.74 V in
+    the low range, still unchanged at the end of the run (4 and 8 us), with
+    the boosters' outputs swinging rail to rail. The same start on the
+    design before the bias and booster changes oscillated too in the low
+    range, so this is not new. Every wake of the system benches starts with
+    HOLD high, which clamps the outputs to VCM, and every one of them rings
+    down. A larger burst applied from the settled state decayed in one run
+    of the booster_n work. The cause is not traced: the damping OTA GQ and
+    the integrators saturate together, and what holds the cycle is
+    expected to be the excess phase of the boosters once they slew. The
+    item is open in signoff/pending.

@@ -176,7 +176,7 @@ proc devices {} {
     mos 0 XMIH1 pfet_01v8 1 0.5 1 HOLDB HOLD VDD VDD
 
     # BIAS
-    mos 1 XMIB pfet_01v8 8 0.5 4 IB IB VDD VDD
+    mos 1 XMIB pfet_01v8 16 0.5 8 IB IB VDD VDD
     mos 1 XMIBU pfet_01v8 1 0.15 1 IB EN VDD VDD
     mos 1 XMPN pfet_01v8 16 0.5 8 nbias IB VDD VDD
     mos 1 XMRN pfet_01v8 2 0.5 1 nref IB VDD VDD

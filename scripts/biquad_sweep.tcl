@@ -57,7 +57,7 @@ end
 }
 
     # range, RANGE level, next stage's current, sweep of the end codes
-    variable ranges {high 1 10u 2e6 100e6 low 0 2.5u 0.5e6 25e6}
+    variable ranges {high 1 20u 2e6 100e6 low 0 5u 0.5e6 25e6}
 }
 
 # The transistor biquad of benches/biquad_ac.sp at all 32 codes of both ranges. Writes

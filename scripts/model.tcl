@@ -10,8 +10,8 @@ namespace eval model {
 
     # RANGE level, next stage's current, band, frequency of the node measurement, sweep
     variable ranges {
-        high {level 1 next_ib 10u bottom 10e6 top 25e6 nodes 16e6 start 2e6 stop 100e6}
-        low {level 0 next_ib 2.5u bottom 2.5e6 top 6.25e6 nodes 4e6 start 0.5e6 stop 25e6}
+        high {level 1 next_ib 20u bottom 10e6 top 25e6 nodes 16e6 start 2e6 stop 100e6}
+        low {level 0 next_ib 5u bottom 2.5e6 top 6.25e6 nodes 4e6 start 0.5e6 stop 25e6}
     }
 
     # differential input of the DC sweep, V

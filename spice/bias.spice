@@ -2,7 +2,7 @@
 
 * Bias resistor length in um (res_high_po w=1.41). It sets the core current and G = 1/R of the
 * core device, so f0 is centred here.
-.param rbias_l = 46.8
+.param rbias_l = 45.6
 * NMOS unit degeneration resistor, 50 kohm at w=0.69
 .param rdeg_l = 105
 

@@ -9,23 +9,24 @@ XMIH1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMIH2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIAS INPUT
-* pfet_01v8 unit is w=2 l=1.5 at an eighth of IB. The diode and tail set f0 across dies, so
-* the units are long and the diode is eight of them: the tail spreads 1.9 % against IB in the
-* low range (one sigma) where 2 x 0.5 um units at a quarter of IB gave 5 %.
-XMIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* pfet_01v8 unit is w=2 l=0.5 at an eighth of IB. The bias now gives twice the current into
+* twice the diode, so the diode's gate area doubles and its share of the f0 spread falls by
+* sqrt(2). Longer units (l=1.5) cut that share to a third but left the IB node too slow for the
+* start-up limit (198 ns at slow_cold on the drawn OTA).
+XMIB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMIBU IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS BIAS
 * nfet_01v8 unit is w=2 l=1 at an eighth of IB. The branch runs at IB so that nbias,
 * with 80 um2 of gate on it, slews within the HOLD slot.
-XMPN nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMPN nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMNBA nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMNBB nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMNBP nbias ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT PAIR TAIL
 * One tail feeds the segments that are switched in, so the low range keeps the current density.
-XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 * INPUT PAIR, SEGMENT 0
 XMS0 source0 VSS tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,8 +59,8 @@ XMPCP OUTP pcas_gp topp VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.
 XMPCN OUTN pcas_gn topn VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS SOURCES
-XMTP topp IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-XMTN topn IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XMTP topp IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XMTN topn IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * CASCODE SOURCE REFERENCES
 * The drops are a bias current times res_high_po, so they hold across corners under the
@@ -68,7 +69,7 @@ XMTN topn IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=6 ad=1.74 as=2.32 pd=
 * strings sat near 1 V during HOLD, railed both boosters and took 300 ns to settle (ss, -40 C).
 * nref is 0.26 V at tt: at 0.2 V the folding sinks neared triode at fast_hot and the excess
 * phase doubled.
-XMRN nref IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN nref IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN1 nref nmid VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRN0 nmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMRNS nref RANGE nmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,9 +89,9 @@ XCRP pref VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * was the last to settle at ss, -40 C.
 XMBN boostn_bias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XMBNR boostn_bias boostn_bias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMBP boostp_bias IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMBP boostp_bias IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMCB1 cmfb_biasp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCB2 cmfb_biasn IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCB2 cmfb_biasn IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NEUTRALIZATION
 * Each input also drives the opposite folding node. This cancels the Cgd feedthrough, and the rest

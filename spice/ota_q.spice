@@ -50,12 +50,15 @@ XMP3 foldn INP source3 source3 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.54
 XMN3 foldp INN source3 source3 sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 ad=0.5423 as=0.5423 pd=4.32 ps=4.32
 
 * FOLDING SINKS
-XMSP foldp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMSN foldn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMCPA foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCPB foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCNA foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCNB foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Five fixed units against the pair's four, so each cascode keeps one unit (half its current)
+* when the CMFB cuts its sinks. Three CMFBs share the V1 node, and under mismatch the one
+* whose offset loses the fight cut GQ's sinks to nothing: its cascodes went off, its folding
+* nodes rose to 0.8 V and Q read 10 to 75 (biquad_ac, tt sample 5). The CM sinks are halved
+* to match, so the CMFB keeps its zero-error point with half of its authority on the node.
+XMSP foldp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMSN foldn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMCP foldp cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN foldn cm_ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Half a sink unit on each side takes the ninth tail unit's current in the high range, so the
 * CM sinks carry the same current in both ranges and the CMFB keeps its zero-error point.
 XMSPH foldp nbias sink_high_p VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
