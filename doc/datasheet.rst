@@ -161,7 +161,8 @@ clocked parts are left out: after READY the sequencer is idle and the array
 switches are static. The input-referred density includes the 50 ohm source
 resistors. The figures are from ``signoff sim sweeps/noise.toml noise --corner
 tt,slow_cold,fast_hot`` at commit 1a3581c (extracted ``ota``, schematic
-``ota_q``, arrays and bias).
+``ota_q``, arrays and bias). They were not rerun after the bias and
+booster changes of commit 8202371, so they describe the earlier bias.
 
 .. list-table::
    :header-rows: 1

@@ -295,8 +295,8 @@ Booster of GQ railed in one mismatch draw
     0.80 V in tt sample 5 after the bias change, Q 9.9 to 75). The booster
     only followed. ota_q now has five fixed sink units against the pair's
     four, so each cascode keeps half its current with the CM sinks off,
-    and the CM sinks are halved to keep the CMFB's zero-error point. All 8
-    tt samples then read Q 4.35 to 5.34.
+    and the CM sinks are halved to keep the CMFB's zero-error point. In the
+    CI of 8202371 all 8 tt samples read Q 4.44 to 5.82.
 
 Booster loops opened by the loop bench under mismatch
     ``make mismatch`` found a booster CM loop with no 0 dB crossing in every
