@@ -17,6 +17,18 @@ The figures below come from the run of ``make mismatch`` on the design with
 the routed sequencer and its clock gated after READY, and the low range's
 scenario split over system_low and system_low_rewake.
 
+Rerun on commit 8202371
+-----------------------
+
+``make mismatch`` was started on the design with the redesigned bias and
+boosters. Its booster_loop runs printed all 16 loop margins in each of the
+8 samples, every loop crossing 0 dB, the least 52.75 deg (sample 1). Its
+ota_ac runs read the OTA's output CM 51.3, -28.1, -47.3, -38.5, -11.9,
+51.8, 27.0 and -28.0 mV from VCM (ota_cm_error_high_mv, samples 1 to 8),
+worse than before. The system benches of that sweep had not finished when
+this page was written, so the whole-tile figures below are the earlier
+design's.
+
 What held
 ---------
 
@@ -70,6 +82,13 @@ signoff/pending.
      * - 8
        - ota booster_p CM
        - -1.2 dB
+
+  These figures came from the bench, not the boosters: booster_loop held
+  each OTA open at DC, so an input offset railed its outputs and the
+  cascode on the railed side left saturation (design failure "Booster loops
+  opened by the loop bench under mismatch"). With each OTA closed at DC,
+  every loop of the same 8 samples crossed 0 dB (52.8 deg at worst, before
+  the booster changes). The text below is the earlier reading.
 
   A CM loop that peaks near 0 dB has lost most of its gain, which is what a
   sense pair driven to one side of its range gives. The sense pairs are
