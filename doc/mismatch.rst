@@ -25,9 +25,13 @@ boosters. Its booster_loop runs printed all 16 loop margins in each of the
 8 samples, every loop crossing 0 dB, the least 52.75 deg (sample 1). Its
 ota_ac runs read the OTA's output CM 51.3, -28.1, -47.3, -38.5, -11.9,
 51.8, 27.0 and -28.0 mV from VCM (ota_cm_error_high_mv, samples 1 to 8),
-worse than before. The system benches of that sweep had not finished when
-this page was written, so the whole-tile figures below are the earlier
-design's.
+worse than before. In the system benches every wake of the 8 samples kept
+its clock counts (6 / 14 and 25 / 45), the wake times (271.4 and 891.4 ns at
+most), the CM at READY within 1.44 mV of its settled value, ring Q 4.39 to
+5.54 and sleep currents of 0.58 uA at most. The settled node CM reached
+44.7 mV from VCM (39.0 mV before), which stays open with the CMFB work.
+doc/mismatch_figures.rst holds every figure of that run. The sections
+below are the earlier design's reading.
 
 What held
 ---------
