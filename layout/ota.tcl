@@ -111,6 +111,17 @@ proc mos {row name type w l nf d g s b} {
     stub $row $b [expr {$col0 - 0.55}] [expr {$cy + $side * ($fw / 2.0 + 0.8)}]
 }
 
+# Two devices of equal size as units A B B A, each given as {name drain gate source body}.
+# The units are named with suffixes A and B, as in the schematic.
+proc abba {row type w l first second} {
+    lassign $first name_a d_a g_a s_a b_a
+    lassign $second name_b d_b g_b s_b b_b
+    mos $row ${name_a}A $type $w $l 1 $d_a $g_a $s_a $b_a
+    mos $row ${name_b}A $type $w $l 1 $d_b $g_b $s_b $b_b
+    mos $row ${name_b}B $type $w $l 1 $d_b $g_b $s_b $b_b
+    mos $row ${name_a}B $type $w $l 1 $d_a $g_a $s_a $b_a
+}
+
 # Shorted dummy: every terminal on the body net.
 proc dummy {row type w l net} {
     global ndummy
@@ -240,21 +251,12 @@ proc devices {} {
     # BOOSTER_N
     # input pair ABBA, then each side's sense pair ABBA on its own tail, dummies at both ends
     dummy 0 pfet_01v8_lvt 2 0.35 VDD
-    mos 0 bn_XM1A pfet_01v8_lvt 2 0.35 1 bn_foldp foldp bn_tail VDD
-    mos 0 bn_XM2A pfet_01v8_lvt 2 0.35 1 bn_foldn foldn bn_tail VDD
-    mos 0 bn_XM2B pfet_01v8_lvt 2 0.35 1 bn_foldn foldn bn_tail VDD
-    mos 0 bn_XM1B pfet_01v8_lvt 2 0.35 1 bn_foldp foldp bn_tail VDD
+    abba 0 pfet_01v8_lvt 2 0.35 {bn_XM1 bn_foldp foldp bn_tail VDD} {bn_XM2 bn_foldn foldn bn_tail VDD}
     dummy 0 pfet_01v8_lvt 2 0.35 VDD
     dummy 0 pfet_01v8 1 1 VDD
-    mos 0 bn_XMC1A pfet_01v8 1 1 1 bn_foldp foldp bn_ctailp bn_ctailp
-    mos 0 bn_XMC3A pfet_01v8 1 1 1 VSS nref bn_ctailp bn_ctailp
-    mos 0 bn_XMC3B pfet_01v8 1 1 1 VSS nref bn_ctailp bn_ctailp
-    mos 0 bn_XMC1B pfet_01v8 1 1 1 bn_foldp foldp bn_ctailp bn_ctailp
+    abba 0 pfet_01v8 1 1 {bn_XMC1 bn_foldp foldp bn_ctailp bn_ctailp} {bn_XMC3 VSS nref bn_ctailp bn_ctailp}
     dummy 0 pfet_01v8 1 1 VDD
-    mos 0 bn_XMC2A pfet_01v8 1 1 1 bn_foldn foldn bn_ctailn bn_ctailn
-    mos 0 bn_XMC4A pfet_01v8 1 1 1 VSS nref bn_ctailn bn_ctailn
-    mos 0 bn_XMC4B pfet_01v8 1 1 1 VSS nref bn_ctailn bn_ctailn
-    mos 0 bn_XMC2B pfet_01v8 1 1 1 bn_foldn foldn bn_ctailn bn_ctailn
+    abba 0 pfet_01v8 1 1 {bn_XMC2 bn_foldn foldn bn_ctailn bn_ctailn} {bn_XMC4 VSS nref bn_ctailn bn_ctailn}
     dummy 0 pfet_01v8 1 1 VDD
     mos 0 bn_XM5 nfet_01v8_lvt 4 0.15 1 ncas_gp bn_ncb bn_foldp VSS
     mos 0 bn_XM6 nfet_01v8_lvt 4 0.15 1 ncas_gn bn_ncb bn_foldn VSS
@@ -275,10 +277,7 @@ proc devices {} {
     # BOOSTER_P
     # input pair ABBA, sense units mirrored about the centre, dummies at both ends
     dummy 1 nfet_01v8_lvt 2 0.15 VSS
-    mos 1 bp_XM1A nfet_01v8_lvt 2 0.15 1 bp_foldp topp bp_tail VSS
-    mos 1 bp_XM2A nfet_01v8_lvt 2 0.15 1 bp_foldn topn bp_tail VSS
-    mos 1 bp_XM2B nfet_01v8_lvt 2 0.15 1 bp_foldn topn bp_tail VSS
-    mos 1 bp_XM1B nfet_01v8_lvt 2 0.15 1 bp_foldp topp bp_tail VSS
+    abba 1 nfet_01v8_lvt 2 0.15 {bp_XM1 bp_foldp topp bp_tail VSS} {bp_XM2 bp_foldn topn bp_tail VSS}
     dummy 1 nfet_01v8_lvt 2 0.15 VSS
     dummy 1 nfet_01v8 1 0.75 VSS
     mos 1 bp_XMC1A nfet_01v8 1 0.75 1 bp_foldp topp bp_ctail VSS
