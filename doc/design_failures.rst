@@ -462,3 +462,11 @@ Limit cycle after a supply ramp with HOLD low
     the integrators saturate together, and what holds the cycle is
     expected to be the excess phase of the boosters once they slew. The
     item is open in signoff/pending.
+
+Booster_n compensation fault below the smallest MIM
+    When booster_n's compensation went from 4.2 to 3.8 um, its planted
+    fault was first redrawn at 1.8 um. Magic draws no MIM smaller than
+    2 um, so the layout and schematic disagreed, and the fault's build
+    failed at LVS instead of reaching the booster loops. The fault now
+    enters 2 um in both views, under a third of the capacitance, and the
+    booster_pm_high row catches it.

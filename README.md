@@ -35,16 +35,16 @@ slowest run 523 s; basetile SIGNOFF OPEN with only signoff/pending open, ota
 SIGNOFF PASS, faults 4 of 4). Its figures are in doc/datasheet_figures.rst.
 The figures that moved against the table below are these:
 
-| figure | limit | CI of 8202371 | worst at | netlist |
-|---|---|---|---|---|
-| f0 spread over 8 tt samples (sigma/mean), high / low range | at most 2 % (project) | 2.20 / 2.66 % (missed; 5.0 / 7.2 % before) | tt | drawn |
-| Q at both end codes in every one of 8 tt samples | 3.5 to 6.5 (project) | 4.438 to 5.817 | tt | drawn |
-| f0 at code 0 in every tt sample, high / low range | at least 25 / 6.25 MHz (project goal) | 24.75 / 6.12 MHz (missed in 1 and 3 of 8) | tt | drawn |
-| f0 at tt, high range, code 0 / code 31 | at least 25 / at most 10 MHz | 25.77 / 9.66 MHz | tt | drawn |
-| f0 at tt, low range, code 0 / code 31 | at least 6.25 / at most 2.5 MHz | 6.42 / 2.42 MHz | tt | drawn |
-| OTA start-up, slowest case | at most 150 ns | 139.6 ns | slow_cold | drawn |
-| settled node CM against VCM | at most 10 mV (project) | 15.8 / 19.7 mV (missed) | slow_cold / fast_hot | drawn, routed |
-| model f0 against the transistors | at most 3 % | 1.15 % | slow_cold | model |
+| figure | limit | CI of 8202371 | worst at | bench | netlist |
+|---|---|---|---|---|---|
+| f0 spread over 8 tt samples (sigma/mean), high / low range | at most 2 % (project) | 2.20 / 2.66 % (missed; 5.0 / 7.2 % before) | tt | biquad_ac | drawn |
+| Q at both end codes in every one of 8 tt samples | 3.5 to 6.5 (project) | 4.438 to 5.817 | tt | biquad_ac | drawn |
+| f0 at code 0 in every tt sample, high / low range | at least 25 / 6.25 MHz (project goal) | 24.75 / 6.12 MHz (missed in 1 and 3 of 8) | tt | biquad_ac | drawn |
+| f0 at tt, high range, code 0 / code 31 | at least 25 / at most 10 MHz | 25.77 / 9.66 MHz | tt | biquad_ac | drawn |
+| f0 at tt, low range, code 0 / code 31 | at least 6.25 / at most 2.5 MHz | 6.42 / 2.42 MHz | tt | biquad_ac | drawn |
+| OTA start-up, slowest case | at most 150 ns | 139.6 ns | slow_cold | bias_startup | drawn |
+| settled node CM against VCM | at most 10 mV (project) | 15.8 / 19.7 mV (missed) | slow_cold / fast_hot | system_high, system_low | drawn, routed |
+| model f0 against the transistors | at most 3 % | 1.15 % | slow_cold | model | model against drawn |
 
 The table below is still the one from the earlier design. Every figure in it comes from one run of `.ci/run` on a clean clone of commit
 a4179c3, whose last run ended at 10:48 UTC on 2026-12-24 (14 min 20 s on
