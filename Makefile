@@ -44,12 +44,18 @@ cost:
 JOBS ?= $(shell nproc)
 CROSSING_BENCHES := ota_ac booster_loop cmfb_loop cap_array_ac bias_startup biquad_ac system_high
 CROSSING_CORNERS := ss_cold_1v98,ff_hot_1v62,ss_rc_low,ff_rc_high
+# the remaining crossings of supply and temperature for each process, Q only
+Q_CROSSING_CORNERS := tt_cold_1v62,tt_cold_1v98,tt_hot_1v62,tt_hot_1v98,ss_hot_1v62,ss_hot_1v98,ff_cold_1v62,ff_cold_1v98
 MISMATCH_BENCHES := ota_ac booster_loop system_high system_low system_low_rewake
 
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(BUILD)/sweeps/crossings > $(BUILD)/sweeps_crossings.log 2>&1; status=$$?; \
+	signoff sim sweeps/crossings.toml biquad_ac --corner $(Q_CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+		--out $(BUILD)/sweeps/crossings_q > $(BUILD)/sweeps_crossings_q.log 2>&1 || status=1; \
 	tclsh scripts/sweep_table.tcl $(BUILD)/sweeps/crossings/spec "Crossing figures" > doc/crossing_figures.rst && \
+	tclsh scripts/sweep_table.tcl $(BUILD)/sweeps/crossings_q/spec "Q at the crossings of supply and temperature" \
+		> doc/crossing_q_figures.rst && \
 	exit $$status
 
 mismatch: netlists layout

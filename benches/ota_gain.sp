@@ -8,23 +8,24 @@ ota_gain: differential DC gain of the ota alone, each range, at the bias cell's 
 * cannot rail the outputs. Both are open from 1 Hz up.
 
 * BIAS AT THE CORNER
-* The bias cell's IB output into one extracted OTA and its VCM, each range, were read with a
-* 0 V probe in IB, every bias output loaded by an extracted OTA, and the output resistance
-* from a 50 mV step of that probe (scratch deck, signoff sim at each corner, on the bias with
-* degenerated NMOS units):
+* The bias cell's IB output into the OTA's IB diode (pfet_01v8 w=16 l=0.5 nf=8, as drawn) and
+* its VCM, each range, with every bias output so loaded, read by a scratch operating point at
+* each corner on the bias with 6 um core units. The same deck read the earlier core's currents
+* as an extracted OTA's IB probe had, to four digits. The output resistance was read from a
+* 50 mV step of that probe on the earlier core.
 *
 *   corner      IB high     IB low      VCM        IB node high / low
-*   slow_cold   13.17 uA    3.304 uA    0.5380 V   0.462 / 0.537 V
-*   tt          20.30 uA    5.089 uA    0.5981 V   0.740 / 0.837 V
-*   fast_hot    28.61 uA    7.167 uA    0.6580 V   1.003 / 1.121 V
+*   slow_cold   12.58 uA    3.155 uA    0.5380 V   0.467 / 0.540 V
+*   tt          20.28 uA    5.082 uA    0.5981 V   0.740 / 0.837 V
+*   fast_hot    29.89 uA    7.490 uA    0.6580 V   0.997 / 1.116 V
 *
 * signoff gives a deck only vdd and the temperature, so vdd picks the corner's row. A run at
 * a crossed corner (ss at 1.98 V, say) gets the current of its supply's corner.
-.param ib_high = {vdd < 1.71 ? 13.17u : vdd < 1.89 ? 20.30u : 28.61u}
-.param ib_low = {vdd < 1.71 ? 3.304u : vdd < 1.89 ? 5.089u : 7.167u}
+.param ib_high = {vdd < 1.71 ? 12.58u : vdd < 1.89 ? 20.28u : 29.89u}
+.param ib_low = {vdd < 1.71 ? 3.155u : vdd < 1.89 ? 5.082u : 7.490u}
 .param vcm_bias = {vdd < 1.71 ? 0.5380 : vdd < 1.89 ? 0.5981 : 0.6580}
-.param node_high = {vdd < 1.71 ? 0.462 : vdd < 1.89 ? 0.740 : 1.003}
-.param node_low = {vdd < 1.71 ? 0.537 : vdd < 1.89 ? 0.837 : 1.121}
+.param node_high = {vdd < 1.71 ? 0.467 : vdd < 1.89 ? 0.740 : 0.997}
+.param node_low = {vdd < 1.71 ? 0.540 : vdd < 1.89 ? 0.837 : 1.116}
 .param percent = 100
 
 * BENCH SOURCES

@@ -1,8 +1,8 @@
 .subckt bias VDD VSS EN RANGE HOLD IB1 IB2 IB3 IB4 VCM
 
-* Bias resistor length in um (res_high_po w=1.41). It sets the core current and G = 1/R of the
+* Bias resistor length in um (res_high_po w=2). It sets the core current and G = 1/R of the
 * core device, so f0 is centred here.
-.param rbias_l = 45.6
+.param rbias_l = 51
 * NMOS unit degeneration resistor, 50 kohm at w=0.69
 .param rdeg_l = 105
 
@@ -35,25 +35,27 @@ XMnor4 pre_on hold_b nor_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.
 * CORE
 * K = 4 beta multiplier. Both PMOS are lvt like the OTA input pair, so gm(M1) = 1/R tracks there.
 * The M1/M2 offset adds straight to the resistor drop, and lvt has the worst Pelgrom slope in
-* the kit. Units of 3 x 3 um at 15 uA each raise that drop from 0.13 V to 0.33 V, and with the
-* degenerated NMOS below the core current spreads 1.0 % (one sigma) where it spread 4.9 %.
-* Larger units slowed the start-up, and a longer L leaves M3 too little headroom under pgate
-* at slow_cold.
-XM1_0 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM1_1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_0 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_1 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_2 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_3 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_4 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_5 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_6 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2_7 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the kit. At a given L the ratio of that offset to the drop does not depend on W, so L = 3
+* sets the matching and W sets the overdrive. M2 needs about the overdrive of M1 between the
+* resistor and ngate: 3 um units ran M1 at 0.7 V and left M2 in triode at 1.62 V, so at ff,
+* 85 C the core current fell 21 % from 1.98 to 1.62 V and Q at code 0 rose to 6.57. With 6 um
+* units it falls 15 %. 12 um units cut that to 10 % but took the start-up past 150 ns at
+* slow_cold, and a longer L leaves M3 too little headroom under pgate.
+XM1_0 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM1_1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_0 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_1 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_2 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_3 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_4 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_5 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_6 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2_7 ngate pgate rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * In sleep the clamped ngate gives the lvt M2 its full VDD across, so a standard PMOS
 * must block the resistor branch.
 XMr_on rtop en_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 1.41 um wide, because at 0.35 um its own mismatch moved the core current 1.5 %
-XRbias rtop rsrc VSS sky130_fd_pr__res_high_po w=1.41 l={rbias_l}
+* 2 um wide, because at 0.35 um its own mismatch moved the core current 1.5 %
+XRbias rtop rsrc VSS sky130_fd_pr__res_high_po w=2 l={rbias_l}
 
 * NMOS UNITS
 * Every unit is 5 uA through its own degeneration resistor and series switch. The 0.25 V drop
