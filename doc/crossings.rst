@@ -47,36 +47,50 @@ drawn OTA's extraction in every bench that holds an ``ota``.
 
 The benches are ota_ac, booster_loop, cmfb_loop, cap_array_ac,
 bias_startup, biquad_ac and system_high. ``make crossings`` runs them with
-``signoff sim`` on sweeps/crossings.toml, with no mismatch samples, and
-writes the tables at the end of this note. ``signoff sim`` judges every row
-at every corner it runs, so the rows that bind only at tt (f0 at the range
-ends) or only at slow_cold (the project's start-up goal) appear as missed
-there. They are not crossing failures: over corners the specification holds
-the tuning to containing 16 MHz and 4 MHz, and those rows are met.
+``signoff sim`` on sweeps/crossings.toml, with no mismatch samples. It also
+runs biquad_ac alone at the eight remaining crossings of supply (1.62 and
+1.98 V) and temperature (-40 and 85 C) for tt, ss and ff devices, with R and
+C at the process's own side, for Q at the end codes. It writes the tables at
+the end of this note. ``signoff sim`` judges every row at every corner it
+runs, so the rows that bind only at tt (f0 at the range ends) or only at
+slow_cold (the project's start-up goal) appear as missed there. They are not
+crossing failures: over corners the specification holds the tuning to
+containing 16 MHz and 4 MHz, and those rows are met. The project rows on Q
+at ff, 1.62 V, 85 C also rerun biquad_ac at each crossing with the supply
+at 1.62 V, which adds ff with R and C high at 1.62 V to the cases.
 
-The figures below come from the run of ``make crossings`` on the design with
-GQ's high-range tail unit in ota_q, the OTA benches biased from the ``bias``
-cell, and the seeded biquad_ac.
+The figures below come from the run of ``make crossings`` on commit 0959735,
+whose bias core has 6 x 3 um units.
 
 What held
 ---------
 
-- The OTA keeps 81.5 dB of DC gain or more (ff_hot_1v62, high range), now on
+- The OTA keeps 82.7 dB of DC gain or more (ff_hot_1v62, high range), on
   the currents that the tile's bias gives it, and every booster loop keeps
-  52.5 deg or more (ss_rc_low, low range).
-- Both ranges hold 16 MHz and 4 MHz at every crossing (21.65 and 5.41 MHz at
-  code 0 at ss_cold_1v98, 11.90 and 3.02 MHz at code 31 at ff_hot_1v62), and
-  the largest code step is 5.61 % (ff_rc_high).
-- Q lies within 4.43 to 5.72 at both end codes of both ranges, and the
-  ring-down reads at most 5.78 (ss_rc_low).
-- Every CMFB node loop keeps 62.1 deg or more. At ss_cold_1v98 the V2 loop
-  has an open-loop pole in the right half plane (its return ratio starts in
-  phase at -55,900), circles -1 once counter-clockwise as a stable loop with
-  one such pole must, and keeps 70.7 deg at its 0 dB crossing.
-- The high-range wake reaches READY in 270.8 ns with 1.02 mV of CM error or
-  less, VCM creeps 0.13 mV or less, and sleep stays at 0.59 uA or less.
-- Bias start-up is 113 ns or less, and every array bit lies within 0.4 % of
-  its share of the span.
+  51.3 deg or more (ss_rc_low, high range).
+- Both ranges hold 16 MHz and 4 MHz at every crossing (18.90 and 4.73 MHz at
+  code 0 at ss_hot_1v62, 13.90 and 3.47 MHz at code 31 at ff_cold_1v98), and
+  the largest code step is 5.66 % (ff_rc_high).
+- Q lies within 4.33 to 6.27 at both end codes of both ranges at every case.
+  The highest is code 0 of the high range at ff_hot_1v62, the lowest the
+  same code at ss_cold_1v98. The ring-down reads at most 6.36
+  (ff_hot_1v62).
+- Every CMFB node loop keeps 62.4 deg or more. At ss_cold_1v98 the V2 loop
+  has an open-loop pole in the right half plane, circles -1 once
+  counter-clockwise as a stable loop with one such pole must, and keeps
+  70.1 deg at its 0 dB crossing.
+- The high-range wake reaches READY in 272.4 ns with 0.82 mV of CM error or
+  less, VCM creeps 0.21 mV or less, and sleep stays at 0.70 uA or less.
+- Bias start-up is 129.1 ns or less, and every array bit lies within 0.4 %
+  of its share of the span.
+
+Q sits closest to its limit at ff_hot_1v62, where the NMOS stacks, the
+boosters and the bias have the least headroom. Code 0 of the high range
+reads 6.27 there against 5.48 at fast_hot. With the bias cell alone on a
+1.98 V supply and VCM kept at the 1.62 V divider's value, a scratch run of
+the same circuit read 6.15, so most of what is left comes from the OTAs
+themselves. In it, booster_n's output swings 3.1 times its folding node at
+f0 against 3.4 times at 1.98 V, and G2's integrator lags 0.49 deg more.
 
 Cases that miss
 ---------------
@@ -84,18 +98,14 @@ Cases that miss
 These stay in signoff/pending under the project's goal rows.
 
 - ff_hot_1v62, settled node CM against VCM
-  (``basetile:spec:node_cm_offset_high``, a project goal): 53.4 mV; ota_ac
-  reads 53.3 mV of CM error for the OTA alone at the same corner. This is the
-  CMFB offset of the sign-off corners (18.2 mV) grown at low supply and high
-  temperature.
-- ss_rc_low, OTA supply currents settled after EN in the high range
+  (``basetile:spec:node_cm_offset_high``, a project goal): 49.1 mV; ota_ac
+  reads 49.1 mV of CM error for the OTA alone at the same corner. This is the
+  CMFB offset of the sign-off corners (16.2 mV) grown at low supply and high
+  temperature, where the CMFB error pair's tail runs in triode.
+- ss_cold_1v98, OTA supply currents settled after EN in the high range
   (``basetile:spec:bias_startup_goal``, a project goal held at slow_cold):
-  63.0 ns against 50 ns.
-
-Earlier runs found ota_q's booster_p CM loop at 48.66 deg at ss_rc_low
-(mended, design failure "booster_p CM margin of ota_q at the crossings"), and
-the ring-down Q at 6.543 at ss_rc_low (mended, design failure "Q apart
-between the ranges"). The V2 CMFB loop at ss_cold_1v98 printed no margin
-until the loop script counted its Nyquist encirclements.
+  76.3 ns against 50 ns.
 
 .. include:: crossing_figures.rst
+
+.. include:: crossing_q_figures.rst

@@ -32,7 +32,8 @@ The pins are those of the ``basetile`` subcircuit, in its port order.
      - 1.62 to 1.98 V
    * - INP, INN
      - input
-     - differential input, biased at VCM (about VDD/3) by the source
+     - differential input, biased at VCM (about VDD/3) by the source, at most
+       50 mV peak differential
    * - OUTP, OUTN
      - output
      - band-pass output (node V1)
@@ -70,6 +71,9 @@ Interface rules
   before the bias currents change, then the tile wakes again in the new
   range. A change of CODE needs no sequencing, because the unused capacitor
   plates sit at VCM.
+- The differential input is at most 50 mV peak, in one tone or in each of
+  two tones at band centre. A larger input can leave the filter oscillating
+  with no input until ENABLE is taken low and high again.
 - The output drives the next stage, which is one ``ota_q`` input and 30 fF of
   routing on each of OUTP and OUTN. The biquad and whole-tile benches load
   the output this way.

@@ -457,8 +457,14 @@ Limit cycle after a supply ramp with HOLD low
     design before the bias and booster changes oscillated too in the low
     range, so this is not new. Every wake of the system benches starts with
     HOLD high, which clamps the outputs to VCM, and every one of them rings
-    down. A larger burst applied from the settled state decayed in one run
-    of the booster_n work. The cause is not traced: the damping OTA GQ and
+    down. An input above the datasheet's largest reaches the same state in
+    normal operation after READY: six cycles at band centre of 0.2 V peak
+    differential (tt, code 16, high range) or 0.3 V (low range), or of 0.1 V
+    at ff, 1.62 V, 85 C (high range, codes 0 and 16), leave it oscillating
+    at 0.5 to 0.9 V peak to peak with READY high, while 50 mV tones come
+    back to rest. ENABLE low then high clears it. These bursts were run on
+    the design before the bias core was widened and were not repeated on
+    it. The cause is not traced: the damping OTA GQ and
     the integrators saturate together, and what holds the cycle is
     expected to be the excess phase of the boosters once they slew. The
     item is open in signoff/pending.
@@ -470,3 +476,29 @@ Booster_n compensation fault below the smallest MIM
     failed at LVS instead of reaching the booster loops. The fault now
     enters 2 um in both views, under a third of the capacitance, and the
     booster_pm_high row catches it.
+
+Q above 6.5 at ff, 1.62 V, 85 C
+    biquad_ac at the fast corner with the supply at 1.62 V read Q = 6.57 at
+    code 0 in the high range, where the sign-off corners gave at most 5.54.
+    Q climbed as the supply fell (5.54, 5.82, 6.12 and 6.57 at 1.98, 1.8,
+    1.7 and 1.62 V) and f0 fell from 33.1 to 27.2 MHz. About a third of the
+    rise came from the bias core. Its 3 x 3 um lvt PMOS units ran M1 at
+    about 0.7 V of overdrive, and M2, which needs about as much between the
+    resistor and ngate, had 0.28 V across it against a saturation voltage of
+    0.46 V, so the core current fell 21 % from 1.98 to 1.62 V (13 % at tt).
+    The lower IB took the cascode references and the folding nodes down with
+    it. At a given L the lvt offset against the resistor drop does not
+    depend on W, so the units are now 6 x 3 um with the resistor re-centred
+    for the same tt current. The current falls 15 % at that corner, and
+    biquad_ac reads Q = 6.27 (6.33 in a scratch run of the same circuit with
+    400 points a decade). Units of 12 x 3 um (10 %, Q 6.22 in that scratch
+    run) took the start-up at slow_cold to 152 ns against the locked 150 ns,
+    a four times stronger start-up kick with them gave 149 ns but 104 ns
+    against the project's 50 ns goal (88 ns before), and 9 x 3 um units gave
+    151 ns. The rest is the OTAs' own. With the bias cell alone on 1.98 V
+    and VCM held, the scratch run read 6.15 (6.19 with the 3 x 3 um core),
+    against 5.54 with everything at 1.98 V. booster_n's output swings 3.1
+    times its folding node at f0 against 3.4 times at 1.98 V, so the folding
+    nodes move more and G2's integrator lags 0.49 degrees more. Under
+    mismatch at that corner the same booster loses its common-mode hold in
+    some draws and Q reaches 9.6 (signoff/pending, q_mismatch_ff_1v62).

@@ -65,13 +65,13 @@ The figures below come from the whole sign-off in the CI of commit 1a3581c
 (the extracted ``ota`` with the schematic ``ota_q``, arrays and bias). The
 model's benches took 85 s at the most a run there, and 7.1 CPU-minutes with
 the fault's reruns (doc/cost.rst).
-After the bias and booster changes the CI of commit 8202371 reran every
-model row, and the table below was not regenerated from it. There the
-model's f0 read at most 1.15 % from the transistors' (slow_cold), its Q
-4.451 to 5.111 and at most 7.26 % from the transistors' (fast_hot), and IM3
-at 50 mV -13.87 dBc at worst (slow_cold, the -40 dBc stretch row missed).
-``make model-linearity`` and the noise estimate were not rerun on that
-design.
+The sign-off of commit 0959735, with the bias core's 6 x 3 um units, reran
+every model row, and the table below was not regenerated from it. There the
+model's f0 read at most 1.07 % from the transistors' (slow_cold), its Q
+4.448 to 5.106 and at most 6.89 % from the transistors' (fast_hot), and IM3
+at 50 mV -13.98 dBc at worst (slow_cold, the -40 dBc stretch row missed).
+``make model-linearity`` and the noise estimate were not rerun after the
+bias and booster changes of commit 8202371.
 
 .. list-table::
    :header-rows: 1

@@ -29,22 +29,26 @@ The datasheet, doc/datasheet.rst, gives every figure of the sign-off with its
 limit, least, typical and greatest value and its source, the pins and
 interface rules, the curves and a noise estimate.
 
-The bias and the boosters were redesigned at commit 8202371, and `.ci/run`
-on a clean clone of it passed (20 min 5 s on 8 cores, 102.8 CPU-minutes,
-slowest run 523 s; basetile SIGNOFF OPEN with only signoff/pending open, ota
-SIGNOFF PASS, faults 4 of 4). Its figures are in doc/datasheet_figures.rst.
-The figures that moved against the table below are these:
+The bias and the boosters were redesigned at commit 8202371, and the bias
+core's units were widened at commit 0959735, so that its current falls less at
+1.62 V. A whole `signoff run` of both configurations on 0959735 gave basetile
+SIGNOFF OPEN with only signoff/pending open, ota SIGNOFF PASS and faults 4 of
+4. Its figures are in doc/datasheet_figures.rst. The figures that moved
+against the table below are these:
 
-| figure | limit | CI of 8202371 | worst at | bench | netlist |
+| figure | limit | sign-off of 0959735 | worst at | bench | netlist |
 |---|---|---|---|---|---|
-| f0 spread over 8 tt samples (sigma/mean), high / low range | at most 2 % (project) | 2.20 / 2.66 % (missed; 5.0 / 7.2 % before) | tt | biquad_ac | drawn |
-| Q at both end codes in every one of 8 tt samples | 3.5 to 6.5 (project) | 4.438 to 5.817 | tt | biquad_ac | drawn |
-| f0 at code 0 in every tt sample, high / low range | at least 25 / 6.25 MHz (project goal) | 24.75 / 6.12 MHz (missed in 1 and 3 of 8) | tt | biquad_ac | drawn |
-| f0 at tt, high range, code 0 / code 31 | at least 25 / at most 10 MHz | 25.77 / 9.66 MHz | tt | biquad_ac | drawn |
+| Q at code 0 / 31, high range, ff, 1.62 V, 85 C | 3.5 to 6.5 (project) | 6.27 / 5.03 | fast_hot at 1.62 V | biquad_ac | drawn |
+| Q at code 0 / 31, low range, ff, 1.62 V, 85 C | 3.5 to 6.5 (project) | 5.00 / 5.17 | fast_hot at 1.62 V | biquad_ac | drawn |
+| Q at code 0, high range, over the corners | 3.5 to 6.5 | 4.78 to 5.48 | fast_hot | biquad_ac | drawn |
+| f0 spread over 8 tt samples (sigma/mean), high / low range | at most 2 % (project) | 2.26 / 2.72 % (missed; 5.0 / 7.2 % before 8202371) | tt | biquad_ac | drawn |
+| Q at both end codes in every one of 8 tt samples | 3.5 to 6.5 (project) | 4.443 to 5.823 | tt | biquad_ac | drawn |
+| f0 at code 0 in every tt sample, high / low range | at least 25 / 6.25 MHz (project goal) | 24.72 / 6.11 MHz (missed in 1 and 3 of 8) | tt | biquad_ac | drawn |
+| f0 at tt, high range, code 0 / code 31 | at least 25 / at most 10 MHz | 25.74 / 9.65 MHz | tt | biquad_ac | drawn |
 | f0 at tt, low range, code 0 / code 31 | at least 6.25 / at most 2.5 MHz | 6.42 / 2.42 MHz | tt | biquad_ac | drawn |
-| OTA start-up, slowest case | at most 150 ns | 139.6 ns | slow_cold | bias_startup | drawn |
-| settled node CM against VCM | at most 10 mV (project) | 15.8 / 19.7 mV (missed) | slow_cold / fast_hot | system_high, system_low | drawn, routed |
-| model f0 against the transistors | at most 3 % | 1.15 % | slow_cold | model | model against drawn |
+| OTA start-up, slowest case | at most 150 ns | 133.5 ns | slow_cold | bias_startup | drawn |
+| settled node CM against VCM | at most 10 mV (project) | 16.2 / 19.9 mV (missed) | slow_cold / fast_hot | system_high, system_low | drawn, routed |
+| model f0 against the transistors | at most 3 % | 1.07 % | slow_cold | model | model against drawn |
 
 The table below is still the one from the earlier design. Every figure in it comes from one run of `.ci/run` on a clean clone of commit
 a4179c3, whose last run ended at 10:48 UTC on 2026-12-24 (14 min 20 s on
@@ -138,12 +142,14 @@ lies up to 23.5 mV from VCM and the tile's settled node CM up to 39.0 mV. In
 CI's mismatch samples of biquad_ac, f0 spreads with a standard deviation of
 5.0 % (high range) and 7.2 % (low range) of its mean, and sample 3 reads Q up
 to 12.2 in the low range, because GQ's booster_n output rails; no row judges
-f0 or Q under mismatch. `make crossings` last ran before the drawn OTA's
-fingers were merged and before the sequencer was routed (doc/crossings.rst).
-At the crossings every wake, sleep, supply, gain, loop and Q figure held; the
-settled node CM reached 53.4 mV at ff, 85 C, 1.62 V, and the high-range
-start-up 63.0 ns at ss with R and C low, against the project's goals. Every
-miss stands in `signoff/pending` with its figure.
+f0 or Q under mismatch. `make crossings` ran on commit 0959735
+(doc/crossings.rst). At its four crossed corners and at the eight other
+crossings of supply and temperature for tt, ss and ff devices, every wake,
+sleep, supply, gain, loop and Q figure held. Q lies within 4.33 to 6.27, the
+highest at code 0 of the high range at ff, 1.62 V, 85 C, where project rows
+now hold it in CI. The settled node CM reached 49.1 mV at ff, 85 C, 1.62 V,
+and the high-range start-up 76.3 ns at ss, -40 C, 1.98 V, against the
+project's goals. Every miss stands in `signoff/pending` with its figure.
 
 The drawn OTA covers 29,408 um2 (ota.area_um2) and its extraction holds
 1,979 fF of wiring capacitance (ota.wiring_fF); Magic and KLayout find no DRC
@@ -243,7 +249,7 @@ installs what it needs and runs the build, the tests and every configuration in
 
 | target | what it runs | record |
 |---|---|---|
-| `make crossings` | each block's shortest bench at ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with R and C low; ff with R and C high | doc/crossings.rst |
+| `make crossings` | each block's shortest bench at ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with R and C low; ff with R and C high; biquad_ac at the other crossings of supply and temperature for tt, ss and ff | doc/crossings.rst |
 | `make mismatch` | system_high, system_low, system_low_rewake, ota_ac and booster_loop with 8 fixed seeds at tt | doc/mismatch.rst |
 | `make convergence` | tt sample 5 of system_low and system_low_rewake again at reltol = 1e-4, against the run of `make mismatch` | doc/mismatch.rst |
 | `make code-step` | system_low_code (the low range's CODE step 0 to 31 to 0) at tt, slow_cold and fast_hot | doc/code_step.rst |
@@ -264,7 +270,7 @@ its reason.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | differential input, biased at VCM (VDD/3) |
+| INP, INN | input | differential input, biased at VCM (VDD/3), at most 50 mV peak differential |
 | OUTP, OUTN | output | band-pass output (V1), drives one more ota_q and 30 fF |
 | CODE4..CODE0 | input | tuning code; 0 gives the highest f0 |
 | RANGE | input | 1 selects the high range |
@@ -278,6 +284,9 @@ its reason.
   only while CLK is low. The first gated clock edge is then a whole pulse.
 - A change of RANGE lowers READY and holds the outputs at VCM before the bias
   currents change. A change of CODE needs no sequencing.
+- The differential input is at most 50 mV peak, in one tone or in each of two
+  tones at band centre. A larger input can leave the filter oscillating with no
+  input until ENABLE is taken low and high again.
 
 ## Files
 
