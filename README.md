@@ -33,8 +33,11 @@ The bias and the boosters were redesigned at commit 8202371, and the bias
 core's units were widened at commit 0959735, so that its current falls less at
 1.62 V. A whole `signoff run` of both configurations on 0959735 gave basetile
 SIGNOFF OPEN with only signoff/pending open, ota SIGNOFF PASS and faults 4 of
-4. Its figures are in doc/datasheet_figures.rst. The figures that moved
-against the table below are these:
+4. Its figures are in doc/datasheet_figures.rst. `.ci/run` on a clean clone
+of 9a65076, which adds documents and a cost comment to it, gave the same
+figures and verdicts in 18 min 26 s on 8 cores: 90.4 CPU-minutes, slowest
+run 421 s (system_low at slow_cold, 1 s over the project's 7 minutes),
+doc/cost.rst. The figures that moved against the table below are these:
 
 | figure | limit | sign-off of 0959735 | worst at | bench | netlist |
 |---|---|---|---|---|---|
