@@ -146,11 +146,11 @@ CI's mismatch samples of biquad_ac, f0 spreads with a standard deviation of
 5.0 % (high range) and 7.2 % (low range) of its mean, and sample 3 reads Q up
 to 12.2 in the low range, because GQ's booster_n output rails; no row judges
 f0 or Q under mismatch. `make crossings` ran on commit 0959735
-(doc/crossings.rst). At its four crossed corners and at the eight other
-crossings of supply and temperature for tt, ss and ff devices, every wake,
-sleep, supply, gain, loop and Q figure held. Q lies within 4.33 to 6.27, the
-highest at code 0 of the high range at ff, 1.62 V, 85 C, where project rows
-now hold it in CI. The settled node CM reached 49.1 mV at ff, 85 C, 1.62 V,
+(doc/crossings.rst). At its four crossed corners every wake, sleep, supply,
+gain, loop and Q figure held, and at the eight other crossings of supply and
+temperature for tt, ss and ff devices, where biquad_ac alone runs, every f0
+and Q figure held. Q lies within 4.33 to 6.27, the highest at code 0 of the
+high range at ff, 1.62 V, 85 C, where project rows hold it in CI. The settled node CM reached 49.1 mV at ff, 85 C, 1.62 V,
 and the high-range start-up 76.3 ns at ss, -40 C, 1.98 V, against the
 project's goals. Every miss stands in `signoff/pending` with its figure.
 
